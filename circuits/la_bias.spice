@@ -14,7 +14,7 @@ xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 * beta multiplier
 xm1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; density and length of the chain's input pairs
 xm2 d2 n1 source vss sg13_lv_nmos w=16u l=0.13u ng=8 ; four times m1
-xrs source vss vss rsil w=0.5u l=101.6u ; 1.39 kohm for 62.5 uA in m1 at tt, at the width of the stage loads
+xrs source vss vss rsil w=1u l=200u ; 1.4 kohm for 62.5 ua in m1 at tt, at the width of the stage loads
 
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.59 V source-gate at ss, -20 c

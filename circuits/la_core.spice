@@ -4,8 +4,8 @@ xrtp inp ct vss rsil w=4u l=27.5u
 xrtn inn ct vss rsil w=4u l=27.5u
 xct ct vss cap_cmim w=36.5u l=36.5u
 
-* s1, 1 ma at a third of the unit density: 96 um x 0.13 um devices for offset and gain, cheap on the 25 ohm input
-xs1 vdd vss inp inn a1p a1n nbias la_stage units=4 pairw=24u
+* s1, large devices for offset, with a peaking zero
+xs1 vdd vss inp inn a1p a1n nbias la_input_stage
 
 * s2 to s6, 1 ma each at the bias density; equal stages, since every taper step cost more bandwidth than it saved
 xs2 vdd vss a1p a1n a2p a2n nbias la_stage units=4

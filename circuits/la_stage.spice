@@ -1,11 +1,18 @@
-.subckt la_stage vdd vss inp inn outp outn nbias units=1 pairw=8u
+.subckt la_stage vdd vss inp inn outp outn nbias units=1
 * input pair, 125 ua per 8 um at l = 0.13 um like the bias m1, so gm tracks 1/r_s
-xm1 outn inp tail vss sg13_lv_nmos w={pairw*units} l=0.13u ng={4*units}
-xm2 outp inn tail vss sg13_lv_nmos w={pairw*units} l=0.13u ng={4*units}
+xm1 outn inp tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
+xm2 outp inn tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
 
-* loads, 2.1 kohm per unit: 0.52 v limited swing at 250 ua, as much as the next tail allows at 1.08 v
-xrp vdd outp vss rsil w={0.5u*units} l=155u
-xrn vdd outn vss rsil w={0.5u*units} l=155u
+* neutralization, a gate from each input to the output of the same sign; off at zero v_gs,
+* so only its overlap is left and it follows the pair's c_gd over process. three quarters of
+* the pair's width cancels the next stage's miller term; more buys .ac bandwidth with ddj.
+xnp outp inp outp vss sg13_lv_nmos w={6u*units} l=0.13u ng={2*units}
+xnn outn inn outn vss sg13_lv_nmos w={6u*units} l=0.13u ng={2*units}
+
+* loads, 2.1 kohm per unit: 0.52 v limited swing at 250 ua, as much as the next tail allows at 1.08 v.
+* 0.25 um per unit keeps three contacts across the head of a 4-unit load, 0.9 ma against 0.5 ma a side.
+xrp vdd outp vss rsil w={0.25u*units} l=77.5u
+xrn vdd outn vss rsil w={0.25u*units} l=77.5u
 
 * tail, 62.5 ua fingers of the bias reference
 xmt tail nbias vss vss sg13_lv_nmos w={40u*units} l=1u ng={4*units}

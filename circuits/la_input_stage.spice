@@ -1,0 +1,18 @@
+.subckt la_input_stage vdd vss inp inn outp outn nbias
+* input pair, 1 ma at a third of the unit density: 96 um x 0.13 um devices for offset, cheap on the 25 ohm input
+xm1 outn inp sourcep vss sg13_lv_nmos w=96u l=0.13u ng=16
+xm2 outp inn sourcen vss sg13_lv_nmos w=96u l=0.13u ng=16
+
+* loads, as in la_stage of 4 units
+xrp vdd outp vss rsil w=1u l=77.5u
+xrn vdd outn vss rsil w=1u l=77.5u
+
+* capacitive degeneration: 1.3 db of this stage's spare gain for a zero near 1.3 ghz at tt,
+* which lifts the six-stage roll-off without peaking. rsil, so the dc loss follows the loads.
+xrd sourcep sourcen vss rsil w=1u l=6u
+xcd sourcep sourcen cap_cmim w=40u l=40u
+
+* split tail, 0.5 ma a side from the bias reference
+xtp sourcep nbias vss vss sg13_lv_nmos w=80u l=1u ng=8
+xtn sourcen nbias vss vss sg13_lv_nmos w=80u l=1u ng=8
+.ends la_input_stage
