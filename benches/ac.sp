@@ -17,9 +17,9 @@ clp outp 0 0.3p
 cln outn 0 0.3p
 
 .save v(inp) v(inn) v(outp) v(outn)
-+ v(xdut.xcore.a1p) v(xdut.xcore.a1n) v(xdut.xcore.a2p) v(xdut.xcore.a2n)
-+ v(xdut.xcore.a3p) v(xdut.xcore.a3n) v(xdut.xcore.a4p) v(xdut.xcore.a4n)
-+ v(xdut.xcore.a5p) v(xdut.xcore.a5n) v(xdut.sp) v(xdut.sn)
++ v(xdut.xblocks.xcore.a1p) v(xdut.xblocks.xcore.a1n) v(xdut.xblocks.xcore.a2p) v(xdut.xblocks.xcore.a2n)
++ v(xdut.xblocks.xcore.a3p) v(xdut.xblocks.xcore.a3n) v(xdut.xblocks.xcore.a4p) v(xdut.xblocks.xcore.a4n)
++ v(xdut.xblocks.xcore.a5p) v(xdut.xblocks.xcore.a5n) v(xdut.xblocks.sp) v(xdut.xblocks.sn)
 
 .control
 op
@@ -27,12 +27,12 @@ ac dec 40 1e5 2e10
 
 * stage by stage, each with its real load
 let vin = v(inp) - v(inn)
-let v1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
-let v2 = v(xdut.xcore.a2p) - v(xdut.xcore.a2n)
-let v3 = v(xdut.xcore.a3p) - v(xdut.xcore.a3n)
-let v4 = v(xdut.xcore.a4p) - v(xdut.xcore.a4n)
-let v5 = v(xdut.xcore.a5p) - v(xdut.xcore.a5n)
-let v6 = v(xdut.sp) - v(xdut.sn)
+let v1 = v(xdut.xblocks.xcore.a1p) - v(xdut.xblocks.xcore.a1n)
+let v2 = v(xdut.xblocks.xcore.a2p) - v(xdut.xblocks.xcore.a2n)
+let v3 = v(xdut.xblocks.xcore.a3p) - v(xdut.xblocks.xcore.a3n)
+let v4 = v(xdut.xblocks.xcore.a4p) - v(xdut.xblocks.xcore.a4n)
+let v5 = v(xdut.xblocks.xcore.a5p) - v(xdut.xblocks.xcore.a5n)
+let v6 = v(xdut.xblocks.sp) - v(xdut.xblocks.sn)
 let vout = v(outp) - v(outn)
 let h1 = v1 / vin
 let h2 = v2 / v1

@@ -16,13 +16,11 @@ xcopy dcopy nbias 0 0 sg13_lv_nmos w=10u l=1u ng=1
 xfingers drain nbias 0 0 sg13_lv_nmos w=250u l=1u ng=25
 vdrain drain 0 0.3
 
-* pair-density replica at half the unit tail current
-fhalf 0 replica vtail 0.5
-xreplica replica replica 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+* half circuit of a four-unit stage: a pair device at half of four unit tails, and a load
+fhalf 0 replica vtail 2
+xreplica replica replica 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
 ireplica 0 replica dc 0 ac 1
-
-* unit load, 2 kohm at tt
-xunit unit 0 0 rsil w=0.5u l=147u
+xunit unit 0 0 rsil w=1u l=77.5u
 iunit 0 unit dc 0 ac 1
 
 * the buffer on nbuf, its inputs at s6's common mode and its outputs into the pins' load

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import eye, prbs, pwl, rawfile  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BITS = 64
@@ -35,7 +36,7 @@ clp outp 0 0.3p
 cln outn 0 0.3p
 {initial}
 .options method=gear reltol=1e-4
-.save v(inp) v(inn) v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.gp) v(xdut.gn) i(vdd)
+.save v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)
 
 .control
 {analysis}
@@ -93,8 +94,8 @@ def operating_point(setup):
     """Closed-loop bias with no data: each filter leg's DC drop, and the pins' share of the EMF."""
     analysis = "\n".join([
         "op",
-        "let drop_p = v(xdut.sp) - v(xdut.gp)",
-        "let drop_n = v(xdut.sn) - v(xdut.gn)",
+        "let drop_p = v(xdut.xblocks.sp) - v(xdut.gp)",
+        "let drop_n = v(xdut.xblocks.sn) - v(xdut.gn)",
         "let common_g = (v(xdut.gp) + v(xdut.gn)) / 2",
         "let vg = v(xdut.gp) - v(xdut.gn)",
         "print drop_p drop_n common_g vg",
@@ -102,7 +103,9 @@ def operating_point(setup):
         "let share = mag(v(inp) - v(inn)) / 2",
         "print share",
     ])
-    text = simulate(setup, "eye_op", "dc 0 ac 1", "dc 0 ac -1", analysis)
+    # the pattern starts at zero, so the operating point sees only the test offset
+    offset = setup["offset"] / 2
+    text = simulate(setup, "eye_op", f"dc {offset:.9g} ac 1", f"dc {-offset:.9g} ac -1", analysis)
     return {name: value(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
 
 
@@ -122,7 +125,7 @@ def trial(setup, index, bits, unit_interval, emf, vg, common):
     analysis = "\n".join([
         f"tran {unit_interval / 50:.4g} {stop:.6g}",
         "set filetype=binary",
-        f"write {raw.name} v(inp) v(inn) v(outp) v(outn) v(xdut.sp) v(xdut.sn) v(xdut.gp) v(xdut.gn) i(vdd)",
+        f"write {raw.name} v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)",
     ])
     simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial)
     return rawfile.read(raw)[-1]
@@ -148,16 +151,26 @@ def main():
     vg, common = op["vg"], op["common_g"]
     history = []
     below = above = None
+    limit = None
+    beyond_range = False
     for index in range(MOST_TRIALS):
         plot = trial(setup, index, bits, unit_interval, emf, vg, common)
         time = plot.scale
-        sense_p = window_mean(time, plot.vector("v(xdut.sp)"), start, stop) - op["drop_p"]
-        sense_n = window_mean(time, plot.vector("v(xdut.sn)"), start, stop) - op["drop_n"]
+        chain = plot.vector("v(xdut.xblocks.sp)") - plot.vector("v(xdut.xblocks.sn)")
+        if limit is None:
+            # the filter can never hold more than the chain's limited output
+            limit = np.abs(chain[time >= start]).max()
+        sense_p = window_mean(time, plot.vector("v(xdut.xblocks.sp)"), start, stop) - op["drop_p"]
+        sense_n = window_mean(time, plot.vector("v(xdut.xblocks.sn)"), start, stop) - op["drop_n"]
         error = sense_p - sense_n - vg
         common = (sense_p + sense_n) / 2
         history.append((vg, error))
         print(f"trial {index}: vg {vg * 1e3:.4f} mV, error {error * 1e3:.4f} mV", file=sys.stderr)
         if abs(error) < TOLERANCE_V:
+            break
+        if abs(vg) >= limit and error * vg > 0:
+            # the input offset needs more than the whole correction range
+            beyond_range = True
             break
         if error > 0:
             below = (vg, error)
@@ -170,13 +183,31 @@ def main():
             if not min(v0, v1) < vg < max(v0, v1):
                 vg = (v0 + v1) / 2
         else:
-            vg = vg + error
+            # a fixed-point step, at most half the range and never past its end
+            vg = np.clip(vg + np.clip(error, -limit / 2, limit / 2), -limit, limit)
     else:
         raise BenchError(f"the filter search did not settle in {MOST_TRIALS} trials: {history}")
 
     time = plot.scale
     differential = plot.vector("v(outp)") - plot.vector("v(outn)")
-    figures = eye.measure(time, differential, bits[:127], unit_interval, start).figures()
+    try:
+        figures = eye.measure(time, differential, bits[:127], unit_interval, start).figures()
+    except MeasurementError:
+        # a filter at the end of its range has settled on a stuck output, whose own level
+        # is then an equilibrium too: the offset is beyond the correction range
+        if not (beyond_range or abs(vg) > 0.9 * limit):
+            raise
+        figures = {
+            "bit_errors": eye.stuck_bit_errors(time, differential, bits[:127], unit_interval, start),
+            "power_mw": -window_mean(time, plot.vector("i(vdd)"), start, stop) * setup["vdd"] * 1e3,
+            "vg_mv": vg * 1e3,
+            "search_trials": len(history),
+        }
+        print("eye: the input offset is beyond the correction range, and the output has no eye", file=sys.stderr)
+        for name, figure in figures.items():
+            print(f"{name} = {figure:.6g}")
+        return
+
     # the loop's correction shifts the pins, so their amplitude is taken about their mean
     pins = plot.vector("v(inp)") - plot.vector("v(inn)")
     pins = pins - window_mean(time, pins, start, stop)

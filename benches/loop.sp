@@ -16,18 +16,9 @@ rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
 
-* a second copy of the four blocks, wired as in telmar_limit with its wire loads,
-* with the loop broken for ac between the filter outputs and the transconductor
-xbias vdd 0 nbias nbuf la_bias
-xcore vdd 0 pinp pinn nbias gp gn sp sn la_core
-xlpf sp sn fp fn 0 la_lpf
-xbuf vdd 0 sp sn nbuf poutp poutn la_buffer
-cwnb nbias 0 60f
-cwbuf nbuf 0 60f
-cwsp sp 0 15f
-cwsn sn 0 15f
-cwgp fp 0 10f
-cwgn fn 0 10f
+* a second copy of the macro's blocks and wiring, with the loop broken for ac between
+* the filter outputs (fp, fn) and the transconductor inputs (gp, gn)
+xopen vdd 0 pinp pinn poutp poutn fp fn gp gn telmar_limit_blocks
 
 rpsp cm pinp 50
 rpsn cm pinn 50
@@ -43,10 +34,13 @@ cdriven driven gn 1
 vdrivep drivep 0 dc 0 ac 0.5
 vdriven driven 0 dc 0 ac 0.5 180
 
-* the filter keeps its real load, a second transconductor input
-xload vdd 0 fp fn lip lin nbias la_loop_gm
-rlip cm lip 50
-rlin cm lin 50
+* the filter keeps its real load, the transconductor input of a third copy
+xload vdd 0 lpinp lpinn lpoutp lpoutn lfp lfn fp fn telmar_limit_blocks
+rlpp cm lpinp 50
+rlpn cm lpinn 50
+rlpload lpoutp lpoutn 100
+clpp lpoutp 0 0.3p
+clpn lpoutn 0 0.3p
 
 .save v(dp) v(dn) v(outp) v(outn) v(fp) v(fn) v(gp) v(gn) v(pinp) v(pinn)
 

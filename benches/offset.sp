@@ -9,18 +9,9 @@ edn dn cm in 0 -1
 rsp dp inp 50
 rsn dn inn 50
 
-* the four blocks wired as in telmar_limit with its wire loads, so that the gp and gn
-* wires can be sensed and moved from the filter to a hold source
-xbias vdd 0 nbias nbuf la_bias
-xcore vdd 0 inp inn nbias gp gn sp sn la_core
-xlpf sp sn fp fn 0 la_lpf
-xbuf vdd 0 sp sn nbuf outp outn la_buffer
-cwnb nbias 0 60f
-cwbuf nbuf 0 60f
-cwsp sp 0 15f
-cwsn sn 0 15f
-cwgp gp 0 10f
-cwgn gn 0 10f
+* the macro's blocks and wiring, with the filter outputs (fp, fn) apart from the
+* transconductor inputs (gp, gn), so that the link can be sensed and moved to a hold source
+xblocks vdd 0 inp inn outp outn fp fn gp gn telmar_limit_blocks
 vdd vdd 0 {vdd}
 
 * load
@@ -41,7 +32,7 @@ vsetn holdn hold dc 0
 rholdp holdp gp 1e12
 rholdn holdn gn 1e12
 
-.save v(cm) v(inp) v(inn) v(outp) v(outn) v(sp) v(sn) v(fp) v(fn) v(gp) v(gn)
+.save v(cm) v(inp) v(inn) v(outp) v(outn) v(xblocks.sp) v(xblocks.sn) v(fp) v(fn) v(gp) v(gn)
 + i(vsensep) i(vsensen)
 
 .control
@@ -49,7 +40,7 @@ rholdn holdn gn 1e12
 op
 let gate_p = i(vsensep)
 let gate_n = i(vsensen)
-let gate_drop = (v(sp) - v(fp)) - (v(sn) - v(fn))
+let gate_drop = (v(xblocks.sp) - v(fp)) - (v(xblocks.sn) - v(fn))
 let hold_level = (v(gp) + v(gn)) / 2
 let cm_drop_mv = 1e3 * (v(cm) - (v(inp) + v(inn)) / 2)
 set closed = $curplot
@@ -63,7 +54,7 @@ alter rholdn = 1
 dc vin -20m 20m 0.1m
 let vout = v(outp) - v(outn)
 let vpins = v(inp) - v(inn)
-let vchain = v(sp) - v(sn)
+let vchain = v(xblocks.sp) - v(xblocks.sn)
 let last = length(vout) - 1
 let limit_high = vchain[last]
 let limit_low = vchain[0]

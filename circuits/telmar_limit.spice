@@ -1,7 +1,13 @@
 .subckt telmar_limit vdd vss inp inn outp outn
+xblocks vdd vss inp inn outp outn gp gn gp gn telmar_limit_blocks
+.ends telmar_limit
+
+* the filter's outputs (fp, fn) and the transconductor's inputs (gp, gn) are separate
+* ports, so that the loop and offset benches open the loop on this same wiring
+.subckt telmar_limit_blocks vdd vss inp inn outp outn fp fn gp gn
 xbias vdd vss nbias nbuf la_bias
 xcore vdd vss inp inn nbias gp gn sp sn la_core
-xlpf sp sn gp gn vss la_lpf
+xlpf sp sn fp fn vss la_lpf
 xbuf vdd vss sp sn nbuf outp outn la_buffer
 
 * wire loads between the blocks, estimated
@@ -9,6 +15,6 @@ cwnb nbias vss 60f
 cwbuf nbuf vss 60f
 cwsp sp vss 15f
 cwsn sn vss 15f
-cwgp gp vss 10f
-cwgn gn vss 10f
-.ends telmar_limit
+cwgp fp vss 10f
+cwgn fn vss 10f
+.ends telmar_limit_blocks

@@ -143,6 +143,31 @@ def measure(time, voltage, bits, unit_interval, start, bit_count=127, bit_start=
     )
 
 
+def stuck_bit_errors(time, voltage, bits, unit_interval, start, bit_count=127):
+    """Bit errors of an output with too few crossings for an eye, at its best latency.
+
+    Each bit is sampled at the middle of its unit interval from start (s); the sent bits
+    repeat, and every cyclic lag is tried, so a constant output scores the count of the
+    other level.
+    """
+    time, voltage = check_waveform(time, voltage)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("sent bits must be a non-empty sequence of 0 and 1")
+    if not unit_interval > 0:
+        raise MeasurementError(f"unit interval must be positive, got {unit_interval}")
+    stop = start + bit_count * unit_interval
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start:.4g} s to {stop:.4g} s is not inside the waveform "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
+        )
+    samples = np.interp(start + (np.arange(bit_count) + 0.5) * unit_interval, time, voltage)
+    received = (samples > 0).astype(int)
+    lags = (np.arange(len(bits))[:, None] + np.arange(bit_count)[None, :]) % len(bits)
+    return int(np.count_nonzero(bits.astype(int)[lags] != received[None, :], axis=1).min())
+
+
 def _correlate(long, short):
     """sum(long[lag + k] * short[k]) for every lag that keeps short inside long."""
     size = len(long)

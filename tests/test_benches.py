@@ -52,20 +52,55 @@ def test_onset_pattern_is_up_to_date(tmp_path):
 
 # offset seen by the eye bench
 
-
-def eye_duty(offset_mv):
-    done = subprocess.run(
-        ["signoff", "sim", CONFIG, "eye", "--corner", "tt", "--at", "vin_mvpp=50", "--samples", "0"],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
-        env={**os.environ, "EYE_OFFSET_MV": str(offset_mv)},
-    )
-    match = re.search(r"^eye tt vin_mvpp=50\.0: .*duty_pct=([-\d.e+]+)", done.stdout, re.M)
-    if done.returncode != 0 or not match:
-        pytest.fail(f"eye bench gave no duty at 50 mVpp:\n{done.stdout[-3000:]}\n{done.stderr[-2000:]}")
-    return float(match.group(1))
+# corner, amplitude (mVpp) and input offset (mV) of each eye run; all start at once
+EYE_RUNS = {
+    "balanced": ("tt", 50, 0),
+    "offset": ("tt", 50, 12),
+    "offset_small_input": ("ss_hot", 5, 10),
+    "beyond_range": ("tt", 5, 60),
+}
 
 
-def test_input_offset_moves_duty_after_the_filter_search():
-    balanced = eye_duty(0)
-    offset = eye_duty(12)
+@pytest.fixture(scope="module")
+def eye_runs():
+    started = {}
+    for name, (corner, vin, offset) in EYE_RUNS.items():
+        command = ["signoff", "sim", CONFIG, "eye", "--corner", corner, "--at", f"vin_mvpp={vin}",
+                   "--at", "rate_gbps=1.25", "--samples", "0", "--out", f"build/test_eye_{name}"]
+        started[name] = subprocess.Popen(
+            command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+            env={**os.environ, "EYE_OFFSET_MV": str(offset)},
+        )
+    results = {}
+    for name, process in started.items():
+        stdout, stderr = process.communicate(timeout=3600)
+        results[name] = (process.returncode, stdout, stderr)
+    return results
+
+
+def eye_figures(eye_runs, name):
+    # signoff sim exits non-zero where a row is missed, so the run is judged by its figure line
+    _, stdout, stderr = eye_runs[name]
+    corner, vin, _ = EYE_RUNS[name]
+    match = re.search(rf"^eye {corner} (?:rate_gbps=1\.25 )?vin_mvpp={vin}\.0: (.*)$", stdout, re.M)
+    if not match or "exited" in match.group(1):
+        pytest.fail(f"eye bench gave no figures for {name}:\n{stdout[-3000:]}\n{stderr[-2000:]}")
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([-\d.e+]+)", match.group(1))}
+
+
+def test_input_offset_moves_duty_after_the_filter_search(eye_runs):
+    balanced = eye_figures(eye_runs, "balanced")["duty_pct"]
+    offset = eye_figures(eye_runs, "offset")["duty_pct"]
     assert offset - balanced > 0.5
+
+
+def test_offset_within_range_settles_at_a_small_input(eye_runs):
+    figures = eye_figures(eye_runs, "offset_small_input")
+    assert figures["bit_errors"] == 0
+    assert 45 < figures["duty_pct"] < 55
+
+
+def test_offset_beyond_range_reads_as_bit_errors(eye_runs):
+    figures = eye_figures(eye_runs, "beyond_range")
+    assert figures["bit_errors"] > 30
+    assert "duty_pct" not in figures

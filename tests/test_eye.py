@@ -190,6 +190,32 @@ def test_glitch_inside_a_bit_fails():
         eye.measure(time, voltage, pattern, UI, 130 * UI)
 
 
+# stuck output
+
+
+@pytest.mark.parametrize("level, errors", [(0.3, 63), (-0.3, 64)])
+def test_constant_output_misses_every_bit_of_the_other_level(level, errors):
+    time = np.linspace(0, 300 * UI, 3001)
+    stuck = np.full_like(time, level)
+    assert eye.stuck_bit_errors(time, stuck, prbs.prbs7(), UI, 100 * UI) == errors
+
+
+def test_stuck_count_finds_the_latency_of_a_working_output():
+    pattern = prbs.prbs7()
+    bits = np.tile(pattern, 3)
+    time, voltage = waveforms.nrz(bits, UI, delay=0.2 * UI)
+    assert eye.stuck_bit_errors(time, voltage, pattern, UI, 130 * UI) == 0
+    bits[[150, 171]] ^= 1
+    time, voltage = waveforms.nrz(bits, UI, delay=0.2 * UI)
+    assert eye.stuck_bit_errors(time, voltage, pattern, UI, 130 * UI) == 2
+
+
+def test_stuck_count_fails_outside_the_waveform():
+    time = np.linspace(0, 100 * UI, 1001)
+    with pytest.raises(MeasurementError, match="not inside the waveform"):
+        eye.stuck_bit_errors(time, np.ones_like(time), prbs.prbs7(), UI, 50 * UI)
+
+
 # command line
 
 
