@@ -5,15 +5,15 @@ xbias vdd 0 nbias nbuf la_bias
 
 * unit tail
 vtail drain dtail 0
-xtail dtail nbias 0 0 sg13_lv_nmos w=40u l=1u ng=4
+xtail dtail nbias 0 0 sg13_lv_nmos w=80u l=1u ng=4
 
 * one finger at the reference diode's own drain voltage
 ereference copy 0 nbias 0 1
 vreference copy dcopy 0
-xcopy dcopy nbias 0 0 sg13_lv_nmos w=10u l=1u ng=1
+xcopy dcopy nbias 0 0 sg13_lv_nmos w=20u l=1u ng=1
 
 * gates of the chain's other fingers
-xfingers drain nbias 0 0 sg13_lv_nmos w=250u l=1u ng=25
+xfingers drain nbias 0 0 sg13_lv_nmos w=500u l=1u ng=25
 vdrain drain 0 0.3
 
 * half circuit of a four-unit stage: a pair device at half of four unit tails, and a load
@@ -46,7 +46,7 @@ lminus n1 inn 1g
 cplus inp drive 1
 cminus inn 0 1
 vdrive drive 0 dc 0 ac 1
-xloop fingers nloop 0 0 sg13_lv_nmos w=300u l=1u ng=30
+xloop fingers nloop 0 0 sg13_lv_nmos w=600u l=1u ng=30
 vfingers fingers 0 0.3
 
 * the buffer core's amplifier opened the same way, with its replica loop closed; the

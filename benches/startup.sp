@@ -6,8 +6,8 @@ xbias vdd 0 nbias nbuf la_bias
 
 * unit tail and the gate load of the chain's other fingers
 vtail drain dtail 0
-xtail dtail nbias 0 0 sg13_lv_nmos w=40u l=1u ng=4
-xfingers drain nbias 0 0 sg13_lv_nmos w=260u l=1u ng=26
+xtail dtail nbias 0 0 sg13_lv_nmos w=80u l=1u ng=4
+xfingers drain nbias 0 0 sg13_lv_nmos w=520u l=1u ng=26
 vdrain drain 0 0.3
 
 * four buffer fingers and the gate load of the other 180

@@ -22,7 +22,7 @@ xm4 d2 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3
 xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3
 
 * tail reference
-xref nbias nbias vss vss sg13_lv_nmos w=10u l=1u ng=1 ; one tail finger
+xref nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=1 ; one tail finger
 
 * start-up
 xpull sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ; 1 to 2.6 uA

@@ -13,6 +13,6 @@ xrd sourcep sourcen vss rsil w=1u l=6u
 xcd sourcep sourcen cap_cmim w=40u l=40u
 
 * split tail, 0.5 ma a side from the bias reference
-xtp sourcep nbias vss vss sg13_lv_nmos w=80u l=1u ng=8
-xtn sourcen nbias vss vss sg13_lv_nmos w=80u l=1u ng=8
+xtp sourcep nbias vss vss sg13_lv_nmos w=160u l=1u ng=8
+xtn sourcen nbias vss vss sg13_lv_nmos w=160u l=1u ng=8
 .ends la_input_stage

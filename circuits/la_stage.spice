@@ -14,6 +14,7 @@ xnn outn inn outn vss sg13_lv_nmos w={6u*units} l=0.13u ng={2*units}
 xrp vdd outp vss rsil w={0.25u*units} l=77.5u
 xrn vdd outn vss rsil w={0.25u*units} l=77.5u
 
-* tail, 62.5 ua fingers of the bias reference
-xmt tail nbias vss vss sg13_lv_nmos w={40u*units} l=1u ng={4*units}
+* tail, 62.5 ua fingers of the bias reference, 20 um wide: the tail node sits near
+* 0.18 v at ss, -20 c and 1.08 v, where a narrower finger leaves saturation
+xmt tail nbias vss vss sg13_lv_nmos w={80u*units} l=1u ng={4*units}
 .ends la_stage
