@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/telmar_limit.toml
 CORNER ?= tt
 VIN ?= 5
+JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern clean
+.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -20,7 +21,29 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# crossings of process, supply, temperature and passives, on the schematic, outside CI;
+# a missed row is recorded in the table rather than stopping the run
+corners: setup
+	mkdir -p build/corners
+	-signoff sim corners/locked.toml tails --schematic -j $(JOBS) --out build/corners/locked > build/corners/locked.txt 2>&1
+	-signoff sim corners/crossed.toml bias startup ac loop tails --schematic -j $(JOBS) --out build/corners/blocks > build/corners/blocks.txt 2>&1
+	-signoff sim corners/crossed.toml eye --schematic -j $(JOBS) --out build/corners/eye > build/corners/eye.txt 2>&1
+	$(MAKE) corners-table
+
+# twelve fixed-seed mismatch samples of the 5 mVpp eye at the slow corners, outside CI
+mismatch: setup
+	mkdir -p build/mismatch
+	-signoff sim $(CONFIG) eye --schematic --corner ss_hot,ss_cold --at vin_mvpp=5 --at rate_gbps=1.25 \
+		--samples 12 -j $(JOBS) --out build/mismatch/eye > build/mismatch/eye.txt 2>&1
+	$(MAKE) corners-table
+
+corners-table:
+	$(PYTHON) corners/table.py build/corners/locked.txt build/corners/blocks.txt build/corners/eye.txt \
+		$(wildcard build/mismatch/eye)
 
 pattern:
 	$(PYTHON) benches/onset_pattern.py

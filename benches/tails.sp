@@ -34,9 +34,20 @@ let predriver_v = v(xdut.xblocks.xbuf.sourcep)
 let predriver_margin_mv = 1e3 * (@n.xdut.xblocks.xbuf.xtp.nsg13_lv_nmos[vds] - @n.xdut.xblocks.xbuf.xtp.nsg13_lv_nmos[vdss])
 let buffer_v = v(xdut.xblocks.xbuf.tail)
 let buffer_margin_mv = 1e3 * (@n.xdut.xblocks.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xdut.xblocks.xbuf.xtail.nsg13_lv_nmos[vdss])
+
+* a stage's tail against sixteen times the reference finger, which sits at its own gate voltage
 let stage_current_ma = 1e3 * @n.xdut.xblocks.xcore.xs3.xmt.nsg13_lv_nmos[ids]
+let mirror_error_pct = 100 * (@n.xdut.xblocks.xcore.xs3.xmt.nsg13_lv_nmos[ids] / (16 * @n.xdut.xblocks.xbias.xcore.xref.nsg13_lv_nmos[ids]) - 1)
+let margins = vector(6)
+let margins[0] = margin1_mv
+let margins[1] = margin2_mv
+let margins[2] = margin3_mv
+let margins[3] = margin4_mv
+let margins[4] = margin5_mv
+let margins[5] = margin6_mv
+let least_margin_mv = vecmin(margins)
 print tail1_v margin1_mv tail2_v margin2_mv tail3_v margin3_mv tail4_v margin4_mv
 print tail5_v margin5_mv tail6_v margin6_mv predriver_v predriver_margin_mv buffer_v buffer_margin_mv
-print stage_current_ma
+print stage_current_ma mirror_error_pct least_margin_mv
 .endc
 .end

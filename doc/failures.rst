@@ -173,3 +173,82 @@ Cause
 
 Fix
    The loop bench takes the response from the driver's EMF to the output.
+
+Bandwidth at ss_hot
+-------------------
+
+Symptom
+   The -3 dB bandwidth was 781 MHz at ss_hot and 947 MHz at tt against 900 MHz, with stage
+   poles of 1.9 to 2.5 GHz at ss_hot (ac bench).
+
+Cause
+   Every pole follows the rsil loads, which are 1.35 times their typical value at ss_hot,
+   and the constant-gm bias holds the gain, not the bandwidth. The node between S3 and S4
+   carried about 113 fF at ss_hot in the first cut. The terms below come from an .op at
+   ss_hot, with the Miller terms taken at the stage gain of 2.37.
+
+   ==========================================================  ==========
+   Term                                                        fF
+   ==========================================================  ==========
+   S4 gate: intrinsic C_gs, C_gb and the source-side overlap   22.9
+   S4 C_gd (12.8 fF) times 1 + A                               43.1
+   S3 C_gd times 1 + 1/A                                       18.2
+   S3 drain junction                                           6.1
+   rsil load of 2 um by 155 um, its output end                 17.8
+   wire, estimated                                             5.0
+   total                                                       113
+   ==========================================================  ==========
+
+   The load is 608 ohm (728 ohm of rsil in parallel with r_o), so the measured stage pole of
+   2.38 GHz corresponds to 110 fF. Overlap capacitance at both edges of the gate carries more
+   than half of the total, so a stage gain of 2.4 leaves little to gain from the usual levers.
+
+Fix
+   Three changes, each taken on the ac bench at ss_hot and recorded here.
+
+   ============================================================  =========  ==========  ============
+   Change                                                        ss_hot     tt          Gain, ss_hot
+   ============================================================  =========  ==========  ============
+   first cut                                                     781 MHz    947 MHz     49.3 dB
+   1. rsil loads 1 um by 77.5 um, same resistance                860 MHz    1030 MHz    49.3 dB
+   2. and a neutralizing device of 0.75 times the pair's width   1028 MHz   1259 MHz    49.3 dB
+   3. and capacitive degeneration of S1 (rsil 1 um by 6 um,      1108 MHz   1344 MHz    48.0 dB
+      cap_cmim 40 um square)
+   ============================================================  =========  ==========  ============
+
+   The narrower load takes 12.4 fF off each node. It still has three contacts across its
+   head, 0.9 mA against 0.5 mA a side, at 0.3 mA a contact (SG13G2 Process Specification,
+   sections 2.7 and 2.15). The neutralizing device is an NMOS of the pair's length from each
+   input to the output of the same sign, held at zero V_GS, so its overlap tracks the pair's
+   C_gd over process. Devices of 0.25, 0.5 and 1.0 times the pair's width gave 899, 958 and
+   1110 MHz at ss_hot. The widest one steepens the roll-off above 3 GHz and was set aside, since
+   the review of the first cut saw over-neutralization raise the DDJ of the eyes. The degeneration
+   costs S1 1.3 dB and puts a zero near 1.3 GHz at tt, with 0.07 dB of peaking at 0.34 GHz.
+   With all three the S3 to S4 node carries about 97 fF by the same count, and the eyes at
+   ss_hot kept their DDJ: 11.1 and 9.9 ps at 5 mVpp and 1.25 Gb/s before and after, 2.5 and
+   2.8 ps at 600 mVpp, 21.8 and 20.6 ps at 5 mVpp and 2.5 Gb/s, 5.0 and 6.9 ps at 600 mVpp
+   and 2.5 Gb/s. The tail fingers were widened afterwards (see below), which leaves 1114 MHz
+   and 48.8 dB at ss_hot.
+
+Stage tails at slow MOS with low-resistance rsil
+------------------------------------------------
+
+Symptom
+   At ss with bcs passives and 1.08 V the stage tails sat at 0.13 to 0.16 V, 35 to 57 mV
+   below their saturation voltage, and the tail current was 14 % below its reference
+   (tails bench at the crossings). Even at ss_cold the margin was only 18 mV.
+
+Cause
+   The beta multiplier's current goes as 1/(mu R_S^2). Slow MOS with low-resistance rsil
+   raises every tail and its I R_D drop, so the stage common mode falls while V_GS rises.
+   The reference finger sits at its own gate voltage, near 0.45 V, so the mirror loses
+   current as the tails' drains fall.
+
+Fix
+   A replica of a half stage that set nbias at the tails' own drain voltage was tried first.
+   It held the current exactly at the locked corners, but at ss with bcs passives and -20 C
+   the reference current needs a tail node of 0.08 V, and the chain latched with every
+   second tail near 0.04 V. The mirror's loss of current had been holding that corner
+   together, so the replica was dropped. The tail fingers are now 20 um wide at L = 1 um
+   instead of 10 um, which adds 26 to 40 mV of margin at every corner: 43 mV at ss_cold, and
+   -27 and -17 mV at the two bcs crossings, where every row is still met.
