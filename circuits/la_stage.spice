@@ -3,11 +3,11 @@
 xm1 outn inp tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
 xm2 outp inn tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
 
-* neutralization, a gate from each input to the output of the same sign; off at zero v_gs,
-* so only its overlap is left and it follows the pair's c_gd over process. three quarters of
-* the pair's width cancels the next stage's miller term; more buys .ac bandwidth with ddj.
-xnp outp inp outp vss sg13_lv_nmos w={6u*units} l=0.13u ng={2*units}
-xnn outn inn outn vss sg13_lv_nmos w={6u*units} l=0.13u ng={2*units}
+* neutralization, 19 ff from each input to the output of the same sign, 1.5 times the pair's
+* c_gd: it cancels the next stage's miller term and more. a mim plate adds no junction to the
+* output, where a gate-overlap device of the same value added 10 ff.
+xnp inp outp cap_cmim w=3.5u l=3.5u
+xnn inn outn cap_cmim w=3.5u l=3.5u
 
 * loads, 2.1 kohm per unit: 0.52 v limited swing at 250 ua, as much as the next tail allows at 1.08 v.
 * 0.25 um per unit keeps three contacts across the head of a 4-unit load, 0.9 ma against 0.5 ma a side.
