@@ -1,0 +1,334 @@
+import os
+
+import klayout.db as db
+
+OUTPUT = "build/layout/la_core.gds"
+
+ACTIV, POLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
+
+RING = 0.6
+WIRE = 0.3
+TRACK = 0.7
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def hline(self, level, x1, x2, y, width=WIRE):
+        self.box(METAL[level], x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, level, x, y1, y2, width=WIRE):
+        self.box(METAL[level], x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, lower, upper, x, y):
+        for level in range(lower, upper):
+            cut, pad = (0.19, 0.05) if level < 5 else (0.42, 0.42)
+            self.box(CUT[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+            for metal in (level, level + 1):
+                # a lone pad in the middle of a stack needs the metal's least area
+                half = cut / 2 + pad if metal in (lower, upper) else max(cut / 2 + pad, 0.2)
+                if metal == 5 and level == 5:
+                    half = cut / 2 + 0.1
+                self.box(METAL[metal], x - half, y - half, x + half, y + half)
+
+    def label(self, level, text, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y, mirror=False):
+        turn = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), turn))
+
+    def device(self, name, params, x, y):
+        text = {key: value if isinstance(value, int) else f"{value:.4g}u" for key, value in params.items()}
+        self.place(self.layout.create_cell(name, "SG13_dev", text), x, y)
+
+
+# transistor rows
+
+class Row:
+    """One row of kit nmos instances with its columns and gates named by net."""
+
+    def __init__(self, sheet, x, y, islands, width, length, gap=0.6):
+        self.sheet, self.width, self.length = sheet, width, length
+        self.pitch = 0.38 + length
+        self.bottom, self.top = y, y + width
+        self.columns, self.gates = [], []
+        for columns, gates in islands:
+            fingers = len(gates)
+            sheet.device("nmos", {"w": width * fingers, "l": length, "ng": fingers}, x, y)
+            for n, net in enumerate(columns):
+                self.columns.append((x + 0.15 + n * self.pitch, net))
+            runs = []
+            for n, net in enumerate(gates):
+                left = x + 0.34 + n * self.pitch
+                if runs and runs[-1][2] == net and runs[-1][4] == n - 1:
+                    runs[-1][1], runs[-1][4] = left + length, n
+                else:
+                    runs.append([left, left + length, net, n, n])
+            self.gates += [(run, x, columns) for run in runs]
+            x += fingers * self.pitch + 0.30 + gap
+        self.right = x - gap
+
+    @property
+    def left(self):
+        return self.columns[0][0] - 0.15
+
+    def nets(self):
+        return {net for _, net in self.columns} | {run[2] for run, _ in self.gates}
+
+    def straps(self, below, above, over):
+        """Gates down to the lines below, drains up to the lines above, the rest through the lines over the row.
+        Each is {net: y}; every strap of a kind has the same length, whichever line it reaches."""
+        sheet, bar = self.sheet, (self.bottom - 0.48, self.bottom - 0.18)
+        ends = {}
+
+        def reach(net, x, y):
+            low, high = ends.setdefault(net, [x, x])
+            ends[net] = [min(low, x), max(high, x)]
+
+        for run, origin, columns in self.gates:
+            left, right, net, first, last = run[:5]
+            contacts = []
+            if net == columns[0] and first == 0:
+                left = self.columns_of(origin, first) - 0.15
+                contacts.append((left + 0.15, "column"))
+            elif net == columns[-1] and last == len(columns) - 2:
+                right = self.columns_of(origin, last + 1) + 0.15
+                contacts.append((right - 0.15, "column"))
+            else:
+                for n in range(first + 1, last + 1, 2):
+                    contacts.append((self.columns_of(origin, n), "line"))
+            sheet.box(POLY, left, bar[0], right, bar[1])
+            for x, kind in contacts:
+                sheet.box(CONT, x - 0.08, bar[0] + 0.07, x + 0.08, bar[0] + 0.23)
+                if kind == "column":
+                    sheet.box(METAL[1], x - 0.08, bar[0] + 0.02, x + 0.08, self.bottom + 0.1)
+                else:
+                    low = min(below.values()) - 0.145
+                    sheet.box(METAL[1], x - 0.145, low, x + 0.145, bar[0] + 0.28)
+                    sheet.via(1, 2, x, below[net])
+                    reach(net, x, below[net])
+        for x, net in self.columns:
+            if net in above:
+                high = max(above.values()) + 0.145
+                sheet.box(METAL[1], x - 0.145, self.top - 0.1, x + 0.145, high)
+                sheet.via(1, 2, x, above[net])
+                reach(net, x, above[net])
+            elif net in over:
+                sheet.via(1, 2, x, over[net])
+                reach(net, x, over[net])
+        return ends
+
+    def columns_of(self, origin, n):
+        return origin + 0.15 + n * self.pitch
+
+
+def units(pattern, devices, dummies=True):
+    """Islands of fingers for a pattern such as ABBA, two fingers a unit around one drain.
+    A new island starts where two neighbouring units share no source."""
+    islands, columns, gates = [], [], []
+    for letter in pattern:
+        drain, gate, source = devices[letter]
+        if columns and columns[-1] != source:
+            islands.append((columns, gates))
+            columns, gates = [], []
+        if not columns:
+            columns = [source, source] if dummies and not islands else [source]
+            gates = [source] if dummies and not islands else []
+        gates += [gate, gate]
+        columns += [drain, source]
+    if dummies:
+        gates.append(columns[-1])
+        columns.append(columns[-1])
+    islands.append((columns, gates))
+    return islands
+
+
+def plain(fingers, column, gate):
+    return [([column] * (fingers + 1), [gate] * fingers)]
+
+
+def ring(sheet, x1, y1, x2, y2, middle=()):
+    """A ptap ring whose outer edge is the box given, with bars across it at the heights in middle."""
+    bars = [(x1, y1, x2, y1 + RING, x1, x2), (x1, y2 - RING, x2, y2, x1, x2),
+            (x1, y1, x1 + RING, y2, y1 + RING, y2 - RING), (x2 - RING, y1, x2, y2, y1 + RING, y2 - RING)]
+    bars += [(x1, y, x2, y + RING, x1 + RING + 0.1, x2 - RING - 0.1) for y in middle]
+    for *box, start, end in bars:
+        sheet.box(ACTIV, *box)
+        sheet.box(PSD, box[0] - 0.03, box[1] - 0.03, box[2] + 0.03, box[3] + 0.03)
+        sheet.box(METAL[1], *box)
+        along_x = box[2] - box[0] > box[3] - box[1]
+        count = int((end - start - 0.3) / 0.5)
+        offset = (end - start - (count - 1) * 0.5) / 2
+        for n in range(count):
+            at = start + offset + n * 0.5
+            x, y = (at, (box[1] + box[3]) / 2) if along_x else ((box[0] + box[2]) / 2, at)
+            sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+# stage tiles
+
+class Frame:
+    """Heights shared by every tile in the row, so that rails, bias and signal lines meet at the tile edges."""
+
+    def __init__(self, specs):
+        self.nbias = RING + 0.7
+        self.tail_bottom = self.nbias + 0.8
+        self.tail_top = self.tail_bottom + max(spec["tail"][1] for spec in specs)
+        self.middle = self.tail_top + 0.7
+        tallest = max(max(spec["pair"][1], *(side[3] for side in spec.get("sides", ()))) for spec in specs)
+        self.pair_top = self.middle + RING + 0.45 + 0.145 + 2 * TRACK + 0.3 + tallest
+        self.lines = (self.pair_top + 0.9, self.pair_top + 0.9 + TRACK)
+        self.ring_top = self.lines[1] + 0.75 + RING
+        self.load_bottom = self.ring_top + 1.2
+        self.height = self.load_bottom + max(spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
+
+
+def over_lines(bottom, width, nets):
+    """Lines that run over a row, evenly spread over its width."""
+    return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
+
+
+def stage(layout, name, spec, frame, labels=True):
+    """One gain stage: a common-centroid pair with its tail in a ptap ring, loads above.
+    Inputs arrive at the left edge on the heights of the output lines and step down to the gate lines."""
+    sheet = Sheet(layout, name)
+    pattern, width, length, devices = spec["pair"]
+    first, second = devices["A"], devices["B"]
+    jogs = (RING + 0.65, RING + 1.35)
+    start = RING + 2.1
+
+    # pair and its side devices
+    islands = [("left", side) for side in spec.get("sides", ())[:1]] + [("pair", None)] + [("right", side) for side in spec.get("sides", ())[1:]]
+    x, rows = start, []
+    for place, side in islands:
+        if side:
+            drain, gate, fingers, side_width = side
+            rows.append(Row(sheet, x, frame.pair_top - side_width, plain(fingers, drain, gate), side_width, length))
+        else:
+            rows.append(Row(sheet, x, frame.pair_top - width, units(pattern, devices), width, length))
+            pair = rows[-1]
+        x = rows[-1].right + 1.0
+    right = x - 1.0
+    tile = right + start
+    centre = tile / 2
+
+    gates = (min(row.bottom for row in rows) - 1.0, min(row.bottom for row in rows) - 1.0 - TRACK)
+    below = {first[1]: gates[0], second[1]: gates[1]}
+    above = {first[0]: frame.lines[0], second[0]: frame.lines[1]}
+    sources = sorted({first[2], second[2]})
+    over = over_lines(pair.bottom, width, sources)
+    ends = {}
+    for row in rows:
+        for net, (low, high) in row.straps(below, above, over).items():
+            old = ends.get(net, [low, high])
+            ends[net] = [min(old[0], low), max(old[1], high)]
+
+    # tail
+    tail_pattern, tail_width, tail_length, tail_devices = spec["tail"]
+    tail_islands = units(tail_pattern, tail_devices)
+    tail_span = sum(len(gates_) * (0.38 + tail_length) + 0.3 for _, gates_ in tail_islands) + 0.6 * (len(tail_islands) - 1)
+    tail = Row(sheet, centre - tail_span / 2, frame.tail_bottom, tail_islands, tail_width, tail_length)
+    drains = sorted({device[0] for device in tail_devices.values()})
+    tail_over = over_lines(tail.bottom, tail_width, ["vss"] + drains)
+    tail_ends = tail.straps({"nbias": frame.nbias}, {}, tail_over)
+
+    # horizontal lines
+    for net, y in over.items():
+        sheet.hline(2, ends[net][0] - 0.145, ends[net][1] + 0.145, y, min(1.0, width / len(sources) - 0.6))
+    for net, y in tail_over.items():
+        low, high = tail_ends[net]
+        if net == "vss":
+            low, high = RING / 2, tile - RING / 2
+            sheet.via(1, 2, low, y)
+            sheet.via(1, 2, high, y)
+        sheet.hline(2, low - 0.145, high + 0.145, y, 1.0)
+    for (net, y), jog, level in zip(below.items(), jogs, frame.lines[::-1]):
+        sheet.hline(2, jog - 0.145, ends[net][1] + 0.145, y)
+        sheet.hline(2, 0, jog + 0.145, level)
+        sheet.vline(3, jog, y - 0.145, level + 0.145)
+        sheet.via(2, 3, jog, y)
+        sheet.via(2, 3, jog, level)
+    for net, y in above.items():
+        sheet.hline(2, ends[net][0] - 0.145, tile, y)
+    sheet.hline(2, 0, tile, frame.nbias, 0.4)
+
+    # pair sources down to the tail drains
+    for n, net in enumerate(sources):
+        x = centre + (n - (len(sources) - 1) / 2) * 3.0
+        sheet.vline(3, x, tail_over[net] - 0.145, over[net] + 0.145)
+        sheet.via(2, 3, x, over[net])
+        sheet.via(2, 3, x, tail_over[net])
+
+    ring(sheet, 0, 0, tile, frame.ring_top, [frame.middle])
+    vdd = frame.height - 1.0
+    sheet.hline(2, 0, tile, vdd, 1.6)
+
+    # loads
+    if spec.get("loads"):
+        load_width, load_length, pieces = spec["loads"]
+        loads(sheet, centre, frame, load_width, load_length, pieces, above, [second[0], first[0]], vdd)
+
+    if labels:
+        sheet.label(2, first[1], 0.1, frame.lines[1])
+        sheet.label(2, second[1], 0.1, frame.lines[0])
+        sheet.label(2, first[0], tile - 0.1, frame.lines[0])
+        sheet.label(2, second[0], tile - 0.1, frame.lines[1])
+        sheet.label(2, "nbias", 0.1, frame.nbias)
+        sheet.label(2, "vdd", 0.1, vdd)
+        sheet.label(1, "vss", 0.3, 0.3)
+    sheet.width = tile
+    sheet.ends = ends
+    return sheet
+
+
+def loads(sheet, centre, frame, width, length, pieces, lines, order, vdd):
+    """Two loads between dummies, each a straight rsil whose foot drops to its output line."""
+    pitch = width + 1.0
+    bottom = frame.load_bottom
+    for n, net in enumerate(["dummy", *order, "dummy"]):
+        x = centre + (n - 1.5) * pitch
+        sheet.device("rsil", {"w": width, "l": length}, x - width / 2, bottom)
+        foot, head = bottom - 0.2, bottom + length + 0.2
+        sheet.via(1, 2, x, head)
+        if net == "dummy":
+            sheet.via(1, 2, x, foot)
+            sheet.vline(2, x, foot - 0.145, vdd, width * 0.6)
+        else:
+            sheet.via(1, 3, x, foot)
+            sheet.vline(3, x, min(lines.values()) - 0.145, foot + 0.145)
+            sheet.via(2, 3, x, lines[net])
+
+
+STAGE = {
+    "pair": ("ABBA" * 4, 2.0, 0.13, {"A": ("outn", "inp", "tail"), "B": ("outp", "inn", "tail")}),
+    "sides": [("outp", "inp", 8, 3.0), ("outn", "inn", 8, 3.0)],
+    "tail": ("A" * 8, 10.0, 1.0, {"A": ("tail", "nbias", "vss")}),
+    "loads": (1.0, 77.5, 1),
+}
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    frame = Frame([STAGE])
+    stage(layout, "la_core_stage", STAGE, frame)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+
+
+main()
