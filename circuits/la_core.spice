@@ -16,20 +16,4 @@ xs6 vdd vss a5p a5n sp sn nbias la_stage units=4
 
 * offset correction into the termination
 xgm vdd vss gp gn inp inn nbias la_loop_gm
-
-* wire loads, estimated
-cwip inp vss 15f
-cwin inn vss 15f
-cw1p a1p vss 8f
-cw1n a1n vss 8f
-cw2p a2p vss 5f
-cw2n a2n vss 5f
-cw3p a3p vss 5f
-cw3n a3n vss 5f
-cw4p a4p vss 5f
-cw4n a4n vss 5f
-cw5p a5p vss 5f
-cw5n a5n vss 5f
-cw6p sp vss 5f
-cw6n sn vss 5f
 .ends la_core

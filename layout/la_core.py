@@ -189,7 +189,7 @@ class Frame:
         self.tail_bottom = self.nbias + 0.8
         self.tail_top = self.tail_bottom + max(spec["tail"][1] for spec in specs)
         self.middle = self.tail_top + 0.7
-        tallest = max(max(spec["pair"][1], *(side[3] for side in spec.get("sides", ()))) for spec in specs)
+        tallest = max(max([spec["pair"][1]] + [side[3] for side in spec.get("sides", ())]) for spec in specs)
         self.pair_top = self.middle + RING + 0.45 + 0.145 + 2 * TRACK + 0.3 + tallest
         self.lines = (self.pair_top + 0.9, self.pair_top + 0.9 + TRACK)
         self.ring_top = self.lines[1] + 0.75 + RING
@@ -202,19 +202,19 @@ def over_lines(bottom, width, nets):
     return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
 
 
-def stage(layout, name, spec, frame, labels=True):
+def stage(layout, name, spec, frame):
     """One gain stage: a common-centroid pair with its tail in a ptap ring, loads above.
     Inputs arrive at the left edge on the heights of the output lines and step down to the gate lines."""
     sheet = Sheet(layout, name)
     pattern, width, length, devices = spec["pair"]
     first, second = devices["A"], devices["B"]
     jogs = (RING + 0.65, RING + 1.35)
-    start = RING + 2.1
+    start = RING + 2.1 + spec.get("margin", 0)
 
     # pair and its side devices
-    islands = [("left", side) for side in spec.get("sides", ())[:1]] + [("pair", None)] + [("right", side) for side in spec.get("sides", ())[1:]]
+    sides = spec.get("sides", [])
     x, rows = start, []
-    for place, side in islands:
+    for side in sides[:1] + [None] + sides[1:]:
         if side:
             drain, gate, fingers, side_width = side
             rows.append(Row(sheet, x, frame.pair_top - side_width, plain(fingers, drain, gate), side_width, length))
@@ -222,12 +222,11 @@ def stage(layout, name, spec, frame, labels=True):
             rows.append(Row(sheet, x, frame.pair_top - width, units(pattern, devices), width, length))
             pair = rows[-1]
         x = rows[-1].right + 1.0
-    right = x - 1.0
-    tile = right + start
+    tile = x - 1.0 + start
     centre = tile / 2
 
-    gates = (min(row.bottom for row in rows) - 1.0, min(row.bottom for row in rows) - 1.0 - TRACK)
-    below = {first[1]: gates[0], second[1]: gates[1]}
+    lowest = min(row.bottom for row in rows)
+    below = {first[1]: lowest - 1.0, second[1]: lowest - 1.0 - TRACK}
     above = {first[0]: frame.lines[0], second[0]: frame.lines[1]}
     sources = sorted({first[2], second[2]})
     over = over_lines(pair.bottom, width, sources)
@@ -240,11 +239,38 @@ def stage(layout, name, spec, frame, labels=True):
     # tail
     tail_pattern, tail_width, tail_length, tail_devices = spec["tail"]
     tail_islands = units(tail_pattern, tail_devices)
-    tail_span = sum(len(gates_) * (0.38 + tail_length) + 0.3 for _, gates_ in tail_islands) + 0.6 * (len(tail_islands) - 1)
+    tail_span = sum(len(gates) * (0.38 + tail_length) + 0.3 for _, gates in tail_islands) + 0.6 * (len(tail_islands) - 1)
     tail = Row(sheet, centre - tail_span / 2, frame.tail_bottom, tail_islands, tail_width, tail_length)
     drains = sorted({device[0] for device in tail_devices.values()})
     tail_over = over_lines(tail.bottom, tail_width, ["vss"] + drains)
     tail_ends = tail.straps({"nbias": frame.nbias}, {}, tail_over)
+
+    # pair sources down to the tail drains, and out to the left where asked
+    taps = spec.get("taps", {})
+    for n, net in enumerate(sources):
+        x = centre + (n - (len(sources) - 1) / 2) * 3.0
+        sheet.vline(3, x, tail_over[net] - 0.145, over[net] + 0.145)
+        sheet.via(2, 3, x, over[net])
+        sheet.via(2, 3, x, tail_over[net])
+        if net in taps:
+            tap, rise = taps[net]
+            ends[net][0] = min(ends[net][0], tap)
+            sheet.via(2, 3, tap, over[net])
+            sheet.vline(3, tap, over[net] - 0.145, frame.ring_top + rise + 0.145)
+            sheet.via(3, 4, tap, frame.ring_top + rise)
+
+    # degeneration resistor beside the pair, across its two sources
+    if spec.get("degeneration"):
+        resistor_width, resistor_length = spec["degeneration"]
+        x = pair.right + 1.5 + resistor_width / 2
+        bottom = (pair.bottom + pair.top - resistor_length) / 2
+        sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, x - resistor_width / 2, bottom)
+        low, high = sorted(sources, key=over.get)
+        for net, end in ((low, bottom - 0.2), (high, bottom + resistor_length + 0.2)):
+            ends[net][1] = max(ends[net][1], x)
+            sheet.via(1, 3, x, end)
+            sheet.via(2, 3, x, over[net])
+            sheet.vline(3, x, min(end, over[net]) - 0.145, max(end, over[net]) + 0.145)
 
     # horizontal lines
     for net, y in over.items():
@@ -266,51 +292,108 @@ def stage(layout, name, spec, frame, labels=True):
         sheet.hline(2, ends[net][0] - 0.145, tile, y)
     sheet.hline(2, 0, tile, frame.nbias, 0.4)
 
-    # pair sources down to the tail drains
-    for n, net in enumerate(sources):
-        x = centre + (n - (len(sources) - 1) / 2) * 3.0
-        sheet.vline(3, x, tail_over[net] - 0.145, over[net] + 0.145)
-        sheet.via(2, 3, x, over[net])
-        sheet.via(2, 3, x, tail_over[net])
-
     ring(sheet, 0, 0, tile, frame.ring_top, [frame.middle])
     vdd = frame.height - 1.0
     sheet.hline(2, 0, tile, vdd, 1.6)
-
-    # loads
     if spec.get("loads"):
         load_width, load_length, pieces = spec["loads"]
         loads(sheet, centre, frame, load_width, load_length, pieces, above, [second[0], first[0]], vdd)
 
-    if labels:
-        sheet.label(2, first[1], 0.1, frame.lines[1])
-        sheet.label(2, second[1], 0.1, frame.lines[0])
-        sheet.label(2, first[0], tile - 0.1, frame.lines[0])
-        sheet.label(2, second[0], tile - 0.1, frame.lines[1])
-        sheet.label(2, "nbias", 0.1, frame.nbias)
-        sheet.label(2, "vdd", 0.1, vdd)
-        sheet.label(1, "vss", 0.3, 0.3)
-    sheet.width = tile
-    sheet.ends = ends
+    sheet.label(2, first[1], 0.1, frame.lines[1])
+    sheet.label(2, second[1], 0.1, frame.lines[0])
+    sheet.label(2, first[0], tile - 0.1, frame.lines[0])
+    sheet.label(2, second[0], tile - 0.1, frame.lines[1])
+    sheet.label(2, "nbias", 0.1, frame.nbias)
+    sheet.label(2, "vdd", 0.1, vdd)
+    sheet.label(1, "vss", 0.3, 0.3)
+    sheet.width, sheet.centre, sheet.over, sheet.pair = tile, centre, over, pair
     return sheet
 
 
 def loads(sheet, centre, frame, width, length, pieces, lines, order, vdd):
-    """Two loads between dummies, each a straight rsil whose foot drops to its output line."""
+    """Two loads between dummy resistors. A load of one piece runs from vdd at its head to its output at its foot.
+    Longer ones are equal pieces in series, interleaved ABBA, with vdd and the output both at their feet."""
     pitch = width + 1.0
-    bottom = frame.load_bottom
-    for n, net in enumerate(["dummy", *order, "dummy"]):
-        x = centre + (n - 1.5) * pitch
-        sheet.device("rsil", {"w": width, "l": length}, x - width / 2, bottom)
-        foot, head = bottom - 0.2, bottom + length + 0.2
-        sheet.via(1, 2, x, head)
-        if net == "dummy":
+    pattern = ["A"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
+    pattern = ["dummy"] + pattern + [{"A": "B", "B": "A"}[letter] for letter in pattern] + ["dummy"] if pieces == 1 else ["dummy"] + pattern + ["dummy"]
+    nets = dict(zip("AB", order))
+    bottom, top = frame.load_bottom, frame.load_bottom + length / pieces
+    foot, head = bottom - 0.2, top + 0.2
+    spots = [centre + (n - (len(pattern) - 1) / 2) * pitch for n in range(len(pattern))]
+    for x, letter in zip(spots, pattern):
+        sheet.device("rsil", {"w": width, "l": length / pieces}, x - width / 2, bottom)
+        if letter == "dummy":
             sheet.via(1, 2, x, foot)
-            sheet.vline(2, x, foot - 0.145, vdd, width * 0.6)
+            sheet.via(1, 2, x, head)
+            sheet.vline(2, x, foot - 0.145, vdd, min(width * 0.6, 0.6))
+
+    def drop(x, net):
+        sheet.via(1, 3, x, foot)
+        sheet.vline(3, x, min(lines.values()) - 0.145, foot + 0.145)
+        sheet.via(2, 3, x, lines[net])
+
+    def join(a, b, y, level):
+        if level == 1:
+            sheet.box(METAL[1], spots[a], y - 0.13, spots[b], y + 0.13)
         else:
-            sheet.via(1, 3, x, foot)
-            sheet.vline(3, x, min(lines.values()) - 0.145, foot + 0.145)
-            sheet.via(2, 3, x, lines[net])
+            sheet.via(1, 2, spots[a], y)
+            sheet.via(1, 2, spots[b], y)
+            sheet.hline(2, spots[a] - 0.145, spots[b] + 0.145, y, 0.29)
+
+    if pieces == 1:
+        for x, letter in zip(spots, pattern):
+            if letter != "dummy":
+                sheet.via(1, 2, x, head)
+                drop(x, nets[letter])
+        return
+    join(0, 2, foot, 1)
+    for letter in "AB":
+        chain = [n for n, one in enumerate(pattern) if one == letter]
+        for step, (a, b) in enumerate(zip(chain, chain[1:])):
+            join(a, b, head if step % 2 == 0 else foot, 1 if b == a + 1 else 2)
+        drop(spots[chain[-1]], nets[letter])
+
+
+
+# specifications, from the schematics
+
+INPUT_STAGE = {
+    "pair": ("ABBA" * 4, 6.0, 0.13, {"A": ("outn", "inp", "sourcep"), "B": ("outp", "inn", "sourcen")}),
+    "tail": ("ABBA" * 2, 10.0, 1.0, {"A": ("sourcep", "nbias", "vss"), "B": ("sourcen", "nbias", "vss")}),
+    "loads": (1.0, 77.5, 1),
+    "degeneration": (1.0, 6.0),
+    "margin": 3.0,
+    "taps": {"sourcen": (RING + 2.0, 5.0), "sourcep": (RING + 4.0, 7.0)},
+}
+
+STAGE = {
+    "pair": ("ABBA" * 4, 2.0, 0.13, {"A": ("outn", "inp", "tail"), "B": ("outp", "inn", "tail")}),
+    "sides": [("outp", "inp", 8, 3.0), ("outn", "inn", 8, 3.0)],
+    "tail": ("A" * 8, 10.0, 1.0, {"A": ("tail", "nbias", "vss")}),
+    "loads": (1.0, 77.5, 1),
+}
+
+PREAMP = {
+    "pair": ("ABBA" * 4, 8.0, 1.5, {"A": ("pp", "gn", "ptail"), "B": ("pn", "gp", "ptail")}),
+    "tail": ("A", 10.0, 1.0, {"A": ("ptail", "nbias", "vss")}),
+    "loads": (0.5, 295.0, 4),
+}
+
+OUTPUT_PAIR = {
+    "pair": ("ABBA" * 5, 4.0, 0.26, {"A": ("in", "pn", "otail"), "B": ("ip", "pp", "otail")}),
+    "tail": ("A" * 7, 10.0, 1.0, {"A": ("otail", "nbias", "vss")}),
+}
+
+
+def mim(sheet, side, x, y, top, bottom):
+    """A cap_cmim whose bottom plate (Metal5) steps down to Metal4 at the point bottom, if given, and whose
+    top plate (TopMetal1) is led out to the right to the point top, where it steps down to Metal4."""
+    sheet.device("cmim", {"w": side, "l": side}, x, y)
+    if bottom:
+        sheet.via(4, 5, *bottom)
+    tx, ty = top
+    sheet.box(METAL[6], x + side - 2.0, ty - 1.0, tx + 0.8, ty + 1.0)
+    sheet.via(4, 6, tx, ty)
 
 
 STAGE = {
@@ -325,8 +408,67 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    frame = Frame([STAGE])
-    stage(layout, "la_core_stage", STAGE, frame)
+    frame = Frame([PREAMP, OUTPUT_PAIR, INPUT_STAGE, STAGE])
+    tiles = [stage(layout, "la_core_" + name, spec, frame) for name, spec in
+             (("preamp", PREAMP), ("output_pair", OUTPUT_PAIR), ("input_stage", INPUT_STAGE), ("stage", STAGE))]
+    preamp, output, first, gain = tiles
+    top = Sheet(layout, "la_core")
+
+    # the row: loop transconductor, then S1 to S6
+    x, origins = 0.0, []
+    for tile in [preamp, output, first] + [gain] * 5:
+        top.place(tile.cell, x, 0)
+        origins.append(x)
+        x += tile.width
+    width = x
+    entry = origins[2]
+
+    # termination, over the end of the output pair where inp and inn run
+    low, high = frame.lines
+    foot = frame.load_bottom + 15.0
+    rise = frame.ring_top + 3.0
+    ends = []
+    for n, line in enumerate((high, low)):
+        left = entry - 11.0 + n * 5.0
+        top.device("rsil", {"w": 4.0, "l": 27.5}, left, foot)
+        top.via(1, 3, left + 2.0, foot - 0.2)
+        top.vline(3, left + 2.0, low - 0.145, foot - 0.055)
+        top.via(2, 3, left + 2.0, line)
+        ends.append(left + 2.0)
+    head = foot + 27.5 + 0.2
+    top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
+
+    # centre tap capacitor over the preamp, its bottom plate on the ring
+    top.via(1, 5, 1.5, frame.ring_top - 0.3)
+    tap = (1.0 + 36.5 + 2.0, 30.0)
+    mim(top, 36.5, 1.0, 1.0, tap, None)
+    top.via(1, 3, ends[1], head)
+    route = rise + 44.0
+    top.vline(3, ends[1], head, route + 0.145)
+    top.via(3, 4, ends[1], route)
+    top.hline(4, tap[0] - 0.15, ends[1] + 0.145, route)
+    top.vline(4, tap[0], tap[1] - 0.145, route + 0.15)
+
+    # S1 degeneration capacitor beside it
+    right = entry - 13.0
+    corner = right - 2.0 - 40.0
+    sources = {net: (entry + tap_x, frame.ring_top + rise_y) for net, (tap_x, rise_y) in INPUT_STAGE["taps"].items()}
+    plate = (right - 3.0, sources["sourcen"][1])
+    mim(top, 40.0, corner, rise, (right, sources["sourcep"][1]), plate)
+    top.hline(4, plate[0] - 0.145, sources["sourcen"][0] + 0.145, plate[1])
+    top.hline(4, right - 0.145, sources["sourcep"][0] + 0.145, sources["sourcep"][1])
+
+    # ports
+    top.label(1, "vss", 0.3, 0.3)
+    top.label(2, "vdd", 0.5, frame.height - 1.0)
+    top.label(2, "nbias", 0.2, frame.nbias)
+    top.label(2, "gn", 0.2, high)
+    top.label(2, "gp", 0.2, low)
+    top.label(2, "inp", entry - 0.3, high)
+    top.label(2, "inn", entry - 0.3, low)
+    top.label(2, "sp", width - 0.2, high)
+    top.label(2, "sn", width - 0.2, low)
+
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
 
