@@ -11,7 +11,7 @@ TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
 
 RING = 0.6
 WIRE = 0.3
-TRACK = 0.7
+TRACK = 2.0
 
 
 def snap(value):
@@ -208,8 +208,8 @@ def stage(layout, name, spec, frame):
     sheet = Sheet(layout, name)
     pattern, width, length, devices = spec["pair"]
     first, second = devices["A"], devices["B"]
-    jogs = (RING + 0.65, RING + 1.35)
-    start = RING + 2.1 + spec.get("margin", 0)
+    jogs = (RING + 0.65, RING + 0.65 + TRACK)
+    start = RING + 1.4 + TRACK + spec.get("margin", 0)
 
     # pair and its side devices
     sides = spec.get("sides", [])
