@@ -12,6 +12,7 @@ TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
 RING = 0.6
 WIRE = 0.3
 TRACK = 2.0
+SOURCE = 1.0
 
 
 def snap(value):
@@ -40,6 +41,8 @@ class Sheet:
             for metal in (level, level + 1):
                 # a lone pad in the middle of a stack needs the metal's least area
                 half = cut / 2 + pad if metal in (lower, upper) else max(cut / 2 + pad, 0.2)
+                if metal == 1:
+                    half = 0.155
                 if metal == 5 and level == 5:
                     half = cut / 2 + 0.1
                 self.box(METAL[metal], x - half, y - half, x + half, y + half)
@@ -82,58 +85,57 @@ class Row:
             x += fingers * self.pitch + 0.30 + gap
         self.right = x - gap
 
-    @property
-    def left(self):
-        return self.columns[0][0] - 0.15
+    def columns_of(self, origin, n):
+        return origin + 0.15 + n * self.pitch
 
-    def nets(self):
-        return {net for _, net in self.columns} | {run[2] for run, _ in self.gates}
-
-    def straps(self, below, above, over):
-        """Gates down to the lines below, drains up to the lines above, the rest through the lines over the row.
-        Each is {net: y}; every strap of a kind has the same length, whichever line it reaches."""
-        sheet, bar = self.sheet, (self.bottom - 0.48, self.bottom - 0.18)
+    def straps(self, sides, lines, over, stubs):
+        """Wire the row. sides gives each gate net's bar, below the row or above it at the height lines[side],
+        where its line runs through the bar contacts. Columns whose net is in over meet a line across the row;
+        the others reach the lines in stubs ({net: [heights]}), alternating where there are two."""
+        sheet = self.sheet
         ends = {}
 
-        def reach(net, x, y):
-            low, high = ends.setdefault(net, [x, x])
+        def reach(net, x):
+            low, high = ends.get(net, [x, x])
             ends[net] = [min(low, x), max(high, x)]
 
         for run, origin, columns in self.gates:
-            left, right, net, first, last = run[:5]
-            contacts = []
+            left, right, net, first, last = run
+            contacts, side = [], sides.get(net, "below")
             if net == columns[0] and first == 0:
-                left = self.columns_of(origin, first) - 0.15
+                left = self.columns_of(origin, 0) - 0.15
                 contacts.append((left + 0.15, "column"))
+                side = "below"
             elif net == columns[-1] and last == len(columns) - 2:
                 right = self.columns_of(origin, last + 1) + 0.15
                 contacts.append((right - 0.15, "column"))
+                side = "below"
             else:
-                for n in range(first + 1, last + 1, 2):
-                    contacts.append((self.columns_of(origin, n), "line"))
-            sheet.box(POLY, left, bar[0], right, bar[1])
+                contacts += [(self.columns_of(origin, n), "line") for n in range(first + 1, last + 1, 2)]
+            y = lines[side]
+            sheet.box(POLY, left, y - 0.15, right, y + 0.15)
+            for n in range(first, last + 1):
+                gate = origin + 0.34 + n * self.pitch
+                sheet.box(POLY, gate, self.top if side == "above" else self.bottom, gate + self.length, y)
             for x, kind in contacts:
-                sheet.box(CONT, x - 0.08, bar[0] + 0.07, x + 0.08, bar[0] + 0.23)
+                sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
                 if kind == "column":
-                    sheet.box(METAL[1], x - 0.08, bar[0] + 0.02, x + 0.08, self.bottom + 0.1)
+                    sheet.box(METAL[1], x - 0.08, y - 0.13, x + 0.08, self.bottom + 0.1)
                 else:
-                    low = min(below.values()) - 0.145
-                    sheet.box(METAL[1], x - 0.145, low, x + 0.145, bar[0] + 0.28)
-                    sheet.via(1, 2, x, below[net])
-                    reach(net, x, below[net])
-        for x, net in self.columns:
-            if net in above:
-                high = max(above.values()) + 0.145
-                sheet.box(METAL[1], x - 0.145, self.top - 0.1, x + 0.145, high)
-                sheet.via(1, 2, x, above[net])
-                reach(net, x, above[net])
-            elif net in over:
+                    sheet.via(1, 2, x, y)
+                    reach(net, x)
+        for index, (x, net) in enumerate(self.columns):
+            if net in over:
                 sheet.via(1, 2, x, over[net])
-                reach(net, x, over[net])
+                reach(net, x)
+            elif net in stubs:
+                heights = stubs[net]
+                y = heights[index % len(heights)]
+                edge = self.top - 0.1 if y > self.top else self.bottom + 0.1
+                sheet.box(METAL[1], x - 0.145, min(edge, y - 0.145), x + 0.145, max(edge, y + 0.145))
+                sheet.via(1, 2, x, y)
+                reach((net, y), x)
         return ends
-
-    def columns_of(self, origin, n):
-        return origin + 0.15 + n * self.pitch
 
 
 def units(pattern, devices, dummies=True):
@@ -185,16 +187,20 @@ class Frame:
     """Heights shared by every tile in the row, so that rails, bias and signal lines meet at the tile edges."""
 
     def __init__(self, specs):
-        self.nbias = RING + 0.7
-        self.tail_bottom = self.nbias + 0.8
+        self.nbias = RING + 0.75
+        self.tail_bottom = self.nbias + 0.34
         self.tail_top = self.tail_bottom + max(spec["tail"][1] for spec in specs)
         self.middle = self.tail_top + 0.7
-        tallest = max(max([spec["pair"][1]] + [side[3] for side in spec.get("sides", ())]) for spec in specs)
-        self.pair_top = self.middle + RING + 0.45 + 0.145 + 2 * TRACK + 0.3 + tallest
-        self.lines = (self.pair_top + 0.9, self.pair_top + 0.9 + TRACK)
-        self.ring_top = self.lines[1] + 0.75 + RING
-        self.load_bottom = self.ring_top + 1.2
-        self.height = self.load_bottom + max(spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
+        self.pair_bottom = self.middle + RING + 0.6 + 0.25 + SOURCE + 0.34
+        self.gates = self.pair_bottom - 0.34
+        self.lines = (self.pair_bottom + 0.4, self.pair_bottom + 1.6)
+        self.height = max(self.ring_top(spec) + 1.2 + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
+
+    def top(self, spec):
+        return self.pair_bottom + max([spec["pair"][1]] + [side[3] for side in spec.get("sides", ())])
+
+    def ring_top(self, spec):
+        return self.top(spec) + 0.34 + SOURCE + 0.25 + 0.6 + RING
 
 
 def over_lines(bottom, width, nets):
@@ -204,12 +210,16 @@ def over_lines(bottom, width, nets):
 
 def stage(layout, name, spec, frame):
     """One gain stage: a common-centroid pair with its tail in a ptap ring, loads above.
-    Inputs arrive at the left edge on the heights of the output lines and step down to the gate lines."""
+    The A gates meet their line below the pair and the B gates theirs above it; the drains meet theirs
+    across the fingers, and the sources reach a line beyond each gate line, alternately, so that both
+    gate lines are crossed alike. Inputs arrive at the left edge on the heights of the drain lines."""
     sheet = Sheet(layout, name)
     pattern, width, length, devices = spec["pair"]
     first, second = devices["A"], devices["B"]
     jogs = (RING + 0.65, RING + 0.65 + TRACK)
     start = RING + 1.4 + TRACK + spec.get("margin", 0)
+    top = frame.top(spec)
+    ring_top = frame.ring_top(spec)
 
     # pair and its side devices
     sides = spec.get("sides", [])
@@ -217,24 +227,27 @@ def stage(layout, name, spec, frame):
     for side in sides[:1] + [None] + sides[1:]:
         if side:
             drain, gate, fingers, side_width = side
-            rows.append(Row(sheet, x, frame.pair_top - side_width, plain(fingers, drain, gate), side_width, length))
+            rows.append(Row(sheet, x, frame.pair_bottom, plain(fingers, drain, gate), side_width, length))
         else:
-            rows.append(Row(sheet, x, frame.pair_top - width, units(pattern, devices), width, length))
+            rows.append(Row(sheet, x, frame.pair_bottom, units(pattern, devices), width, length))
             pair = rows[-1]
         x = rows[-1].right + 1.0
     tile = x - 1.0 + start
     centre = tile / 2
 
-    lowest = min(row.bottom for row in rows)
-    below = {first[1]: lowest - 1.0, second[1]: lowest - 1.0 - TRACK}
-    above = {first[0]: frame.lines[0], second[0]: frame.lines[1]}
-    sources = sorted({first[2], second[2]})
-    over = over_lines(pair.bottom, width, sources)
+    gate_lines = {"below": frame.gates, "above": top + 0.34}
+    gate_sides = {first[1]: "below", second[1]: "above"}
+    drain_lines = {first[0]: frame.lines[0], second[0]: frame.lines[1]}
+    low, high = gate_lines["below"] - SOURCE, gate_lines["above"] + SOURCE
+    if first[2] == second[2]:
+        source_lines = {first[2]: [high, low]}
+    else:
+        source_lines = {first[2]: [low], second[2]: [high]}
     ends = {}
     for row in rows:
-        for net, (low, high) in row.straps(below, above, over).items():
-            old = ends.get(net, [low, high])
-            ends[net] = [min(old[0], low), max(old[1], high)]
+        for net, (left, right) in row.straps(gate_sides, gate_lines, drain_lines, source_lines).items():
+            old = ends.get(net, [left, right])
+            ends[net] = [min(old[0], left), max(old[1], right)]
 
     # tail
     tail_pattern, tail_width, tail_length, tail_devices = spec["tail"]
@@ -243,21 +256,27 @@ def stage(layout, name, spec, frame):
     tail = Row(sheet, centre - tail_span / 2, frame.tail_bottom, tail_islands, tail_width, tail_length)
     drains = sorted({device[0] for device in tail_devices.values()})
     tail_over = over_lines(tail.bottom, tail_width, ["vss"] + drains)
-    tail_ends = tail.straps({"nbias": frame.nbias}, {}, tail_over)
+    tail_ends = tail.straps({}, {"below": frame.nbias}, tail_over, {})
 
-    # pair sources down to the tail drains, and out to the left where asked
-    taps = spec.get("taps", {})
-    for n, net in enumerate(sources):
-        x = centre + (n - (len(sources) - 1) / 2) * 3.0
-        sheet.vline(3, x, tail_over[net] - 0.145, over[net] + 0.145)
-        sheet.via(2, 3, x, over[net])
-        sheet.via(2, 3, x, tail_over[net])
-        if net in taps:
-            tap, rise = taps[net]
-            ends[net][0] = min(ends[net][0], tap)
-            sheet.via(2, 3, tap, over[net])
-            sheet.vline(3, tap, over[net] - 0.145, frame.ring_top + rise + 0.145)
-            sheet.via(3, 4, tap, frame.ring_top + rise)
+    # pair sources down to the tail drains
+    nets = sorted(source_lines)
+    for n, net in enumerate(nets):
+        x = centre + (n - (len(nets) - 1) / 2) * 4.0
+        heights = source_lines[net]
+        sheet.vline(3, x, tail_over[net] - 0.145, max(heights) + 0.145)
+        for y in heights + [tail_over[net]]:
+            sheet.via(2, 3, x, y)
+            if y in heights:
+                key = (net, y)
+                ends[key] = [min(ends[key][0], x), max(ends[key][1], x)]
+
+    # sources out to the left, where asked
+    for net, (tap, rise) in spec.get("taps", {}).items():
+        y = source_lines[net][0]
+        ends[(net, y)][0] = min(ends[(net, y)][0], tap)
+        sheet.via(2, 3, tap, y)
+        sheet.vline(3, tap, y - 0.145, ring_top + rise + 0.145)
+        sheet.via(3, 4, tap, ring_top + rise)
 
     # degeneration resistor beside the pair, across its two sources
     if spec.get("degeneration"):
@@ -265,39 +284,40 @@ def stage(layout, name, spec, frame):
         x = pair.right + 1.5 + resistor_width / 2
         bottom = (pair.bottom + pair.top - resistor_length) / 2
         sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, x - resistor_width / 2, bottom)
-        low, high = sorted(sources, key=over.get)
-        for net, end in ((low, bottom - 0.2), (high, bottom + resistor_length + 0.2)):
-            ends[net][1] = max(ends[net][1], x)
-            sheet.via(1, 3, x, end)
-            sheet.via(2, 3, x, over[net])
-            sheet.vline(3, x, min(end, over[net]) - 0.145, max(end, over[net]) + 0.145)
+        for net, end in ((first[2], bottom - 0.2), (second[2], bottom + resistor_length + 0.2)):
+            y = source_lines[net][0]
+            ends[(net, y)][1] = max(ends[(net, y)][1], x)
+            sheet.via(1, 2, x, end)
+            sheet.vline(2, x, min(end, y) - 0.145, max(end, y) + 0.145)
 
     # horizontal lines
-    for net, y in over.items():
-        sheet.hline(2, ends[net][0] - 0.145, ends[net][1] + 0.145, y, min(1.0, width / len(sources) - 0.6))
+    for key, (left, right) in ends.items():
+        if isinstance(key, tuple):
+            sheet.hline(2, left - 0.145, right + 0.145, key[1], 0.5)
     for net, y in tail_over.items():
-        low, high = tail_ends[net]
+        left, right = tail_ends[net]
         if net == "vss":
-            low, high = RING / 2, tile - RING / 2
-            sheet.via(1, 2, low, y)
-            sheet.via(1, 2, high, y)
-        sheet.hline(2, low - 0.145, high + 0.145, y, 1.0)
-    for (net, y), jog, level in zip(below.items(), jogs, frame.lines[::-1]):
-        sheet.hline(2, jog - 0.145, ends[net][1] + 0.145, y)
+            left, right = RING / 2, tile - RING / 2
+            sheet.via(1, 2, left, y)
+            sheet.via(1, 2, right, y)
+        sheet.hline(2, left - 0.145, right + 0.145, y, 1.0)
+    for gate, jog, level in ((first[1], jogs[0], frame.lines[1]), (second[1], jogs[1], frame.lines[0])):
+        y = gate_lines[gate_sides[gate]]
+        sheet.hline(2, jog - 0.145, ends[gate][1] + 0.145, y)
         sheet.hline(2, 0, jog + 0.145, level)
-        sheet.vline(3, jog, y - 0.145, level + 0.145)
+        sheet.vline(3, jog, min(y, level) - 0.145, max(y, level) + 0.145)
         sheet.via(2, 3, jog, y)
         sheet.via(2, 3, jog, level)
-    for net, y in above.items():
+    for net, y in drain_lines.items():
         sheet.hline(2, ends[net][0] - 0.145, tile, y)
     sheet.hline(2, 0, tile, frame.nbias, 0.4)
 
-    ring(sheet, 0, 0, tile, frame.ring_top, [frame.middle])
+    ring(sheet, 0, 0, tile, ring_top, [frame.middle])
     vdd = frame.height - 1.0
     sheet.hline(2, 0, tile, vdd, 1.6)
     if spec.get("loads"):
         load_width, load_length, pieces = spec["loads"]
-        loads(sheet, centre, frame, load_width, load_length, pieces, above, [second[0], first[0]], vdd)
+        loads(sheet, centre, ring_top + 1.2, load_width, load_length, pieces, drain_lines, [second[0], first[0]], vdd)
 
     sheet.label(2, first[1], 0.1, frame.lines[1])
     sheet.label(2, second[1], 0.1, frame.lines[0])
@@ -306,18 +326,18 @@ def stage(layout, name, spec, frame):
     sheet.label(2, "nbias", 0.1, frame.nbias)
     sheet.label(2, "vdd", 0.1, vdd)
     sheet.label(1, "vss", 0.3, 0.3)
-    sheet.width, sheet.centre, sheet.over, sheet.pair = tile, centre, over, pair
+    sheet.width, sheet.centre, sheet.ring_top = tile, centre, ring_top
     return sheet
 
 
-def loads(sheet, centre, frame, width, length, pieces, lines, order, vdd):
+def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
     """Two loads between dummy resistors. A load of one piece runs from vdd at its head to its output at its foot.
     Longer ones are equal pieces in series, interleaved ABBA, with vdd and the output both at their feet."""
     pitch = width + 1.0
     pattern = ["A"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
     pattern = ["dummy"] + pattern + [{"A": "B", "B": "A"}[letter] for letter in pattern] + ["dummy"] if pieces == 1 else ["dummy"] + pattern + ["dummy"]
     nets = dict(zip("AB", order))
-    bottom, top = frame.load_bottom, frame.load_bottom + length / pieces
+    top = bottom + length / pieces
     foot, head = bottom - 0.2, top + 0.2
     spots = [centre + (n - (len(pattern) - 1) / 2) * pitch for n in range(len(pattern))]
     for x, letter in zip(spots, pattern):
@@ -344,6 +364,7 @@ def loads(sheet, centre, frame, width, length, pieces, lines, order, vdd):
         for x, letter in zip(spots, pattern):
             if letter != "dummy":
                 sheet.via(1, 2, x, head)
+                sheet.vline(2, x, head - 0.145, vdd, 0.6)
                 drop(x, nets[letter])
         return
     join(0, 2, foot, 1)
@@ -425,8 +446,8 @@ def main():
 
     # termination, over the end of the output pair where inp and inn run
     low, high = frame.lines
-    foot = frame.load_bottom + 15.0
-    rise = frame.ring_top + 3.0
+    foot = output.ring_top + 16.0
+    rise = first.ring_top + 3.0
     ends = []
     for n, line in enumerate((high, low)):
         left = entry - 11.0 + n * 5.0
@@ -439,7 +460,7 @@ def main():
     top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
 
     # centre tap capacitor over the preamp, its bottom plate on the ring
-    top.via(1, 5, 1.5, frame.ring_top - 0.3)
+    top.via(1, 5, 1.5, preamp.ring_top - 0.3)
     tap = (1.0 + 36.5 + 2.0, 30.0)
     mim(top, 36.5, 1.0, 1.0, tap, None)
     top.via(1, 3, ends[1], head)
@@ -452,7 +473,7 @@ def main():
     # S1 degeneration capacitor beside it
     right = entry - 13.0
     corner = right - 2.0 - 40.0
-    sources = {net: (entry + tap_x, frame.ring_top + rise_y) for net, (tap_x, rise_y) in INPUT_STAGE["taps"].items()}
+    sources = {net: (entry + tap_x, first.ring_top + rise_y) for net, (tap_x, rise_y) in INPUT_STAGE["taps"].items()}
     plate = (right - 3.0, sources["sourcen"][1])
     mim(top, 40.0, corner, rise, (right, sources["sourcep"][1]), plate)
     top.hline(4, plate[0] - 0.145, sources["sourcen"][0] + 0.145, plate[1])
