@@ -1,9 +1,11 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/telmar_limit.toml
 CORNER ?= tt
 VIN ?= 5
 
-.PHONY: setup eye test pytest signoff pattern clean
+.PHONY: setup eye test pytest signoff pattern layout picture clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +26,13 @@ signoff:
 
 pattern:
 	$(PYTHON) benches/onset_pattern.py
+
+# la_core's GDS in build/layout, and its picture in doc
+layout:
+	$(KLAYOUT) -r layout/la_core.py
+
+picture: layout
+	$(KLAYOUT) -r layout/plot.py
 
 clean:
 	rm -rf build
