@@ -193,7 +193,7 @@ class Frame:
         self.middle = self.tail_top + 0.7
         self.pair_bottom = self.middle + RING + 0.6 + 0.25 + SOURCE + 0.34
         self.gates = self.pair_bottom - 0.34
-        self.lines = (self.pair_bottom + 0.4, self.pair_bottom + 1.6)
+        self.lines = (self.pair_bottom + 1.0, self.pair_bottom + 2.0)
         self.height = max(self.ring_top(spec) + 1.2 + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
 
     def top(self, spec):
