@@ -19,6 +19,18 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def pad(metal, level, end, x, y):
+    # metal1 pads are 0.31 square for the least area of a lone contact pad, and a pad in the
+    # middle of a stack is 0.4 square for the least area of metals 2 to 5
+    if level == 5:
+        half = 0.31 if metal == 5 else 0.63
+    elif metal == 1:
+        half = 0.155
+    else:
+        half = 0.145 if end else 0.2
+    return x - half, y - half, x + half, y + half
+
+
 class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
@@ -36,23 +48,16 @@ class Sheet:
 
     def via(self, lower, upper, x, y):
         for level in range(lower, upper):
-            cut, pad = (0.19, 0.05) if level < 5 else (0.42, 0.42)
+            cut = 0.19 if level < 5 else 0.42
             self.box(CUT[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
             for metal in (level, level + 1):
-                # a lone pad in the middle of a stack needs the metal's least area
-                half = cut / 2 + pad if metal in (lower, upper) else max(cut / 2 + pad, 0.2)
-                if metal == 1:
-                    half = 0.155
-                if metal == 5 and level == 5:
-                    half = cut / 2 + 0.1
-                self.box(METAL[metal], x - half, y - half, x + half, y + half)
+                self.box(METAL[metal], *pad(metal, level, metal in (lower, upper), x, y))
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(text, snap(x), snap(y)))
 
-    def place(self, child, x, y, mirror=False):
-        turn = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
-        self.cell.insert(db.DCellInstArray(child.cell_index(), turn))
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
 
     def device(self, name, params, x, y):
         text = {key: value if isinstance(value, int) else f"{value:.4g}u" for key, value in params.items()}
@@ -61,9 +66,8 @@ class Sheet:
 
 # transistor rows
 
+# a row of kit nmos instances, one an island, with its columns and gates named by net
 class Row:
-    """One row of kit nmos instances with its columns and gates named by net."""
-
     def __init__(self, sheet, x, y, islands, width, length, gap=0.6):
         self.sheet, self.width, self.length = sheet, width, length
         self.pitch = 0.38 + length
@@ -89,9 +93,9 @@ class Row:
         return origin + 0.15 + n * self.pitch
 
     def straps(self, sides, lines, over, stubs):
-        """Wire the row. sides gives each gate net's bar, below the row or above it at the height lines[side],
-        where its line runs through the bar contacts. Columns whose net is in over meet a line across the row;
-        the others reach the lines in stubs ({net: [heights]}), alternating where there are two."""
+        # each gate net's poly bar lies below or above the row, on its metal2 line, so a gate needs no strap.
+        # columns meet the lines in over where these cross the fingers; the rest reach the lines in stubs,
+        # alternating where a net has two, which returns the extent of every line reached
         sheet = self.sheet
         ends = {}
 
@@ -138,9 +142,9 @@ class Row:
         return ends
 
 
+# islands of fingers for a pattern such as ABBA, two fingers a unit around its drain; a new island
+# starts where neighbouring units share no source, and the end fingers are dummies tied to their source
 def units(pattern, devices, dummies=True):
-    """Islands of fingers for a pattern such as ABBA, two fingers a unit around one drain.
-    A new island starts where two neighbouring units share no source."""
     islands, columns, gates = [], [], []
     for letter in pattern:
         drain, gate, source = devices[letter]
@@ -164,7 +168,6 @@ def plain(fingers, column, gate):
 
 
 def ring(sheet, x1, y1, x2, y2, middle=()):
-    """A ptap ring whose outer edge is the box given, with bars across it at the heights in middle."""
     bars = [(x1, y1, x2, y1 + RING, x1, x2), (x1, y2 - RING, x2, y2, x1, x2),
             (x1, y1, x1 + RING, y2, y1 + RING, y2 - RING), (x2 - RING, y1, x2, y2, y1 + RING, y2 - RING)]
     bars += [(x1, y, x2, y + RING, x1 + RING + 0.1, x2 - RING - 0.1) for y in middle]
@@ -183,10 +186,11 @@ def ring(sheet, x1, y1, x2, y2, middle=()):
 
 # stage tiles
 
+# heights shared by the tiles, so that the bias line, the rail, the rings and the signal lines meet at
+# the tile edges; pair rows stand on one height, and the drain lines cross the shortest of them
 class Frame:
-    """Heights shared by every tile in the row, so that rails, bias and signal lines meet at the tile edges."""
-
     def __init__(self, specs):
+        # gate bars lie 0.34 beyond their row, so that the 0.31 contact pads clear the column ends by 0.18
         self.nbias = RING + 0.75
         self.tail_bottom = self.nbias + 0.34
         self.tail_top = self.tail_bottom + max(spec["tail"][1] for spec in specs)
@@ -204,15 +208,14 @@ class Frame:
 
 
 def over_lines(bottom, width, nets):
-    """Lines that run over a row, evenly spread over its width."""
     return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
 
 
+# a pair with its tail below it in a ptap ring, and its loads above. The A gates meet their line below
+# the pair and the B gates theirs above it, and the drain lines run across the fingers between them.
+# A shared source alternates between a line below and one above, so that both gate lines are crossed
+# alike. The inputs arrive at the left edge on the heights of the drain lines and step to the gate lines.
 def stage(layout, name, spec, frame):
-    """One gain stage: a common-centroid pair with its tail in a ptap ring, loads above.
-    The A gates meet their line below the pair and the B gates theirs above it; the drains meet theirs
-    across the fingers, and the sources reach a line beyond each gate line, alternately, so that both
-    gate lines are crossed alike. Inputs arrive at the left edge on the heights of the drain lines."""
     sheet = Sheet(layout, name)
     pattern, width, length, devices = spec["pair"]
     first, second = devices["A"], devices["B"]
@@ -330,12 +333,13 @@ def stage(layout, name, spec, frame):
     return sheet
 
 
+# two loads between dummy resistors tied to vdd at both ends. A load of one piece runs from vdd at its head
+# to its output at its foot; a longer one is made of an even number of equal pieces in series, interleaved
+# ABBA, so that vdd and the output are both at its feet
 def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
-    """Two loads between dummy resistors. A load of one piece runs from vdd at its head to its output at its foot.
-    Longer ones are equal pieces in series, interleaved ABBA, with vdd and the output both at their feet."""
     pitch = width + 1.0
-    pattern = ["A"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
-    pattern = ["dummy"] + pattern + [{"A": "B", "B": "A"}[letter] for letter in pattern] + ["dummy"] if pieces == 1 else ["dummy"] + pattern + ["dummy"]
+    pattern = ["A", "B"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
+    pattern = ["dummy"] + pattern + ["dummy"]
     nets = dict(zip("AB", order))
     top = bottom + length / pieces
     foot, head = bottom - 0.2, top + 0.2
@@ -375,8 +379,7 @@ def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
         drop(spots[chain[-1]], nets[letter])
 
 
-
-# specifications, from the schematics
+# sizes from the schematics
 
 INPUT_STAGE = {
     "pair": ("ABBA" * 4, 6.0, 0.13, {"A": ("outn", "inp", "sourcep"), "B": ("outp", "inn", "sourcen")}),
@@ -406,23 +409,14 @@ OUTPUT_PAIR = {
 }
 
 
+# a cap_cmim whose top plate is led out to the right on topmetal1 and steps down to metal4 at the point top
 def mim(sheet, side, x, y, top, bottom):
-    """A cap_cmim whose bottom plate (Metal5) steps down to Metal4 at the point bottom, if given, and whose
-    top plate (TopMetal1) is led out to the right to the point top, where it steps down to Metal4."""
     sheet.device("cmim", {"w": side, "l": side}, x, y)
     if bottom:
         sheet.via(4, 5, *bottom)
     tx, ty = top
     sheet.box(METAL[6], x + side - 2.0, ty - 1.0, tx + 0.8, ty + 1.0)
     sheet.via(4, 6, tx, ty)
-
-
-STAGE = {
-    "pair": ("ABBA" * 4, 2.0, 0.13, {"A": ("outn", "inp", "tail"), "B": ("outp", "inn", "tail")}),
-    "sides": [("outp", "inp", 8, 3.0), ("outn", "inn", 8, 3.0)],
-    "tail": ("A" * 8, 10.0, 1.0, {"A": ("tail", "nbias", "vss")}),
-    "loads": (1.0, 77.5, 1),
-}
 
 
 def main():
@@ -459,7 +453,8 @@ def main():
     head = foot + 27.5 + 0.2
     top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
 
-    # centre tap capacitor over the preamp, its bottom plate on the ring
+    # centre tap capacitor over the preamp. Its bottom plate is vss and shields the slow loop below it,
+    # which leaves the space beside the loads free for the degeneration capacitor
     top.via(1, 5, 1.5, preamp.ring_top - 0.3)
     tap = (1.0 + 36.5 + 2.0, 30.0)
     mim(top, 36.5, 1.0, 1.0, tap, None)
@@ -470,7 +465,7 @@ def main():
     top.hline(4, tap[0] - 0.15, ends[1] + 0.145, route)
     top.vline(4, tap[0], tap[1] - 0.145, route + 0.15)
 
-    # S1 degeneration capacitor beside it
+    # S1 degeneration capacitor, clear of any signal below it
     right = entry - 13.0
     corner = right - 2.0 - 40.0
     sources = {net: (entry + tap_x, first.ring_top + rise_y) for net, (tap_x, rise_y) in INPUT_STAGE["taps"].items()}
