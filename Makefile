@@ -6,7 +6,7 @@ CORNER ?= tt
 VIN ?= 5
 JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture clean
+.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,7 +22,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -56,6 +56,11 @@ layout:
 
 picture: layout
 	$(KLAYOUT) -r layout/plot.py
+
+# the netlist that every deck simulates: Magic's extraction with each device's fingers merged
+extract: layout
+	signoff extract signoff/la_core.toml la_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/la_core.spice build/extracted/la_core_merged.spice
 
 clean:
 	rm -rf build
