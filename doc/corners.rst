@@ -1,0 +1,34 @@
+Corners beyond the locked set
+=============================
+
+The locked corners pair slow MOS with high-resistance passives and fast MOS with
+low-resistance ones, at the supply and temperature that make each worst for speed. The
+specification's ranges allow other crossings too. Each block's shortest benches were run once
+at eight of them, on the schematic, and the tail nodes of the chain and the buffer were read at
+every locked corner and crossing.
+
+.. code-block:: none
+
+   make corners      # crossings, about 40 CPU minutes
+   make mismatch     # twelve fixed-seed samples of the 5 mVpp eye at ss_hot and ss_cold
+
+Both targets rewrite ``doc/corners_table.rst`` with ``corners/table.py``. The crossings are the
+corners of ``corners/crossed.toml``, which holds the specification's limits as rows of its own
+(the tail margin is printed and judged by no limit). The benches are la_bias's bias and
+startup, la_core with la_lpf's ac and loop, and the whole amplifier's eye at 5 and 600 mVpp,
+which also covers la_buffer. The tails bench reads each tail node at the closed-loop
+operating point, the least margin of a stage tail's drain-source voltage over its saturation
+voltage, and a stage tail's current against sixteen reference fingers.
+
+.. include:: corners_table.rst
+
+Every row holds at every crossing. The slow-MOS crossings with low-resistance passives are
+the hardest on headroom: the beta multiplier raises every tail there, the stage common mode
+falls while V_GS rises, and the stage tails sit up to 27 mV inside triode at -20 C. Their
+current then falls 14 % below the reference, which lowers the gain by about 1 dB but keeps the
+chain working. A replica bias that held the current exactly latched the chain at that
+crossing, so the tails were widened instead (see the failure notes).
+
+The mismatch samples move every tail together, because the bias references are shared. The
+swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
+limit at ss_cold, the corner with the smallest nominal swing.
