@@ -10,9 +10,8 @@ CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
 
 RING = 0.6
-WIRE = 0.3
-TRACK = 2.0
-SOURCE = 1.0
+LINE = 0.2
+TAIL_FINGER = 20.0
 
 
 def snap(value):
@@ -40,18 +39,20 @@ class Sheet:
         shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.cell.shapes(self.layout.layer(*layer)).insert(shape)
 
-    def hline(self, level, x1, x2, y, width=WIRE):
+    def hline(self, level, x1, x2, y, width=LINE):
         self.box(METAL[level], x1, y - width / 2, x2, y + width / 2)
 
-    def vline(self, level, x, y1, y2, width=WIRE):
+    def vline(self, level, x, y1, y2, width=LINE):
         self.box(METAL[level], x - width / 2, y1, x + width / 2, y2)
 
-    def via(self, lower, upper, x, y):
+    # a stack of vias; bare names the metals where the stack lands on a line, which needs no pad
+    def via(self, lower, upper, x, y, bare=()):
         for level in range(lower, upper):
             cut = 0.19 if level < 5 else 0.42
             self.box(CUT[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
             for metal in (level, level + 1):
-                self.box(METAL[metal], *pad(metal, level, metal in (lower, upper), x, y))
+                if metal not in bare:
+                    self.box(METAL[metal], *pad(metal, level, metal in (lower, upper), x, y))
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(text, snap(x), snap(y)))
@@ -66,105 +67,79 @@ class Sheet:
 
 # transistor rows
 
-# a row of kit nmos instances, one an island, with its columns and gates named by net
+# a row of two-finger kit nmos units, each with its drain between its gates and its sources outside,
+# and a one-finger dummy at each end. Neighbours on one source net overlap on that source strip.
 class Row:
-    def __init__(self, sheet, x, y, islands, width, length, gap=0.6):
+    def __init__(self, sheet, x, y, pattern, devices, width, length, gap=0.3):
         self.sheet, self.width, self.length = sheet, width, length
-        self.pitch = 0.38 + length
-        self.bottom, self.top = y, y + width
-        self.columns, self.gates = [], []
-        for columns, gates in islands:
-            fingers = len(gates)
-            sheet.device("nmos", {"w": width * fingers, "l": length, "ng": fingers}, x, y)
-            for n, net in enumerate(columns):
-                self.columns.append((x + 0.15 + n * self.pitch, net))
-            runs = []
-            for n, net in enumerate(gates):
-                left = x + 0.34 + n * self.pitch
-                if runs and runs[-1][2] == net and runs[-1][4] == n - 1:
-                    runs[-1][1], runs[-1][4] = left + length, n
-                else:
-                    runs.append([left, left + length, net, n, n])
-            self.gates += [(run, x, columns) for run in runs]
-            x += fingers * self.pitch + 0.30 + gap
-        self.right = x - gap
-
-    def columns_of(self, origin, n):
-        return origin + 0.15 + n * self.pitch
-
-    def straps(self, sides, lines, over, stubs):
-        # each gate net's poly bar lies below or above the row, on its metal2 line, so a gate needs no strap.
-        # columns meet the lines in over where these cross the fingers; the rest reach the lines in stubs,
-        # alternating where a net has two, which returns the extent of every line reached
-        sheet = self.sheet
-        ends = {}
-
-        def reach(net, x):
-            low, high = ends.get(net, [x, x])
-            ends[net] = [min(low, x), max(high, x)]
-
-        for run, origin, columns in self.gates:
-            left, right, net, first, last = run
-            contacts, side = [], sides.get(net, "below")
-            if net == columns[0] and first == 0:
-                left = self.columns_of(origin, 0) - 0.15
-                contacts.append((left + 0.15, "column"))
-                side = "below"
-            elif net == columns[-1] and last == len(columns) - 2:
-                right = self.columns_of(origin, last + 1) + 0.15
-                contacts.append((right - 0.15, "column"))
-                side = "below"
+        self.pitch = pitch = 0.38 + length
+        self.bottom, self.top, self.left = y, y + width, x
+        origins, previous = [], None
+        for letter in pattern:
+            source = devices[letter][2]
+            if previous is None:
+                origin = x + pitch
             else:
-                contacts += [(self.columns_of(origin, n), "line") for n in range(first + 1, last + 1, 2)]
-            y = lines[side]
-            sheet.box(POLY, left, y - 0.15, right, y + 0.15)
-            for n in range(first, last + 1):
-                gate = origin + 0.34 + n * self.pitch
-                sheet.box(POLY, gate, self.top if side == "above" else self.bottom, gate + self.length, y)
-            for x, kind in contacts:
-                sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-                if kind == "column":
-                    sheet.box(METAL[1], x - 0.08, y - 0.13, x + 0.08, self.bottom + 0.1)
-                else:
-                    sheet.via(1, 2, x, y)
-                    reach(net, x)
-        for index, (x, net) in enumerate(self.columns):
-            if net in over:
-                sheet.via(1, 2, x, over[net])
-                reach(net, x)
-            elif net in stubs:
-                heights = stubs[net]
-                y = heights[index % len(heights)]
-                edge = self.top - 0.1 if y > self.top else self.bottom + 0.1
-                sheet.box(METAL[1], x - 0.145, min(edge, y - 0.145), x + 0.145, max(edge, y + 0.145))
-                sheet.via(1, 2, x, y)
-                reach((net, y), x)
-        return ends
+                origin += 2 * pitch + (0 if source == previous else 0.30 + gap)
+            origins.append(origin)
+            previous = source
+
+        self.strips, self.drains, self.bars = {}, [], []
+        first, last = devices[pattern[0]][2], devices[pattern[-1]][2]
+        right = origins[-1] + 2 * pitch
+        for origin, letter in zip(origins, pattern):
+            drain, gate, source = devices[letter]
+            sheet.device("nmos", {"w": 2 * width, "l": length, "ng": 2}, origin, y)
+            self.strips[origin + 0.15] = self.strips[origin + 0.15 + 2 * pitch] = source
+            self.drains.append((origin + 0.15 + pitch, drain))
+            self.bars.append((origin + 0.34, origin + 0.34 + pitch + length, origin + 0.15 + pitch, gate, False))
+        for origin, outer, net in ((x, x + 0.15, first), (right, right + 0.15 + pitch, last)):
+            sheet.device("nmos", {"w": width, "l": length, "ng": 1}, origin, y)
+            self.strips[outer] = net
+            gate = origin + 0.34
+            self.bars.append((min(outer - 0.15, gate), max(outer + 0.15, gate + length), outer, net, True))
+        self.right = right + pitch + 0.30
+        self.centre = (self.left + self.right) / 2
+
+    def gates(self, side, connect):
+        sheet = self.sheet
+        if side == "below":
+            low, high, y, edge = self.bottom - 0.52, self.bottom - 0.18, self.bottom - 0.35, self.bottom
+        else:
+            low, high, y, edge = self.top + 0.18, self.top + 0.52, self.top + 0.35, self.top
+        for left, right, x, net, dummy in self.bars:
+            sheet.box(POLY, left, low, right, high)
+            sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            sheet.box(METAL[1], x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+            if dummy:
+                sheet.box(METAL[1], x - 0.08, min(y, edge), x + 0.08, max(y, edge))
+            else:
+                connect(net, x, y)
+
+    # drains reach their lines above the row: a via at the top of each drain strip, then metal2
+    def drains_up(self, lines):
+        sheet = self.sheet
+        reach = {}
+        for x, net in self.drains:
+            top = self.top
+            sheet.box(METAL[1], x - 0.105, top - 0.29, x + 0.105, top)
+            sheet.box(CUT[1], x - 0.095, top - 0.24, x + 0.095, top - 0.05)
+            sheet.vline(2, x, top - 0.29, lines[net] + 0.145)
+            sheet.box(CUT[2], x - 0.095, lines[net] - 0.095, x + 0.095, lines[net] + 0.095)
+            reach.setdefault(net, []).append(x)
+        return reach
+
+    # metal2 lines across the fingers, met by the strips of their nets
+    def across(self, lines, columns="strips"):
+        sheet = self.sheet
+        columns = self.strips.items() if columns == "strips" else self.drains
+        for x, net in columns:
+            if net in lines:
+                sheet.via(1, 2, x, lines[net])
 
 
-# islands of fingers for a pattern such as ABBA, two fingers a unit around its drain; a new island
-# starts where neighbouring units share no source, and the end fingers are dummies tied to their source
-def units(pattern, devices, dummies=True):
-    islands, columns, gates = [], [], []
-    for letter in pattern:
-        drain, gate, source = devices[letter]
-        if columns and columns[-1] != source:
-            islands.append((columns, gates))
-            columns, gates = [], []
-        if not columns:
-            columns = [source, source] if dummies and not islands else [source]
-            gates = [source] if dummies and not islands else []
-        gates += [gate, gate]
-        columns += [drain, source]
-    if dummies:
-        gates.append(columns[-1])
-        columns.append(columns[-1])
-    islands.append((columns, gates))
-    return islands
-
-
-def plain(fingers, column, gate):
-    return [([column] * (fingers + 1), [gate] * fingers)]
+def over_lines(bottom, width, nets):
+    return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
 
 
 def ring(sheet, x1, y1, x2, y2, middle=()):
@@ -186,158 +161,150 @@ def ring(sheet, x1, y1, x2, y2, middle=()):
 
 # stage tiles
 
-# heights shared by the tiles, so that the bias line, the rail, the rings and the signal lines meet at
-# the tile edges; pair rows stand on one height, and the drain lines cross the shortest of them
+# heights shared by the tiles. The pair rows stand with their tops on one height, so that the drain
+# lines of one tile run straight on as the input lines of the next; the tails sit in two rows below,
+# their gates facing the nbias line between them.
 class Frame:
     def __init__(self, specs):
-        # gate bars lie 0.34 beyond their row, so that the 0.31 contact pads clear the column ends by 0.18
-        self.nbias = RING + 0.75
-        self.tail_bottom = self.nbias + 0.34
-        self.tail_top = self.tail_bottom + max(spec["tail"][1] for spec in specs)
-        self.middle = self.tail_top + 0.7
-        self.pair_bottom = self.middle + RING + 0.6 + 0.25 + SOURCE + 0.34
-        self.gates = self.pair_bottom - 0.34
-        self.lines = (self.pair_bottom + 1.0, self.pair_bottom + 2.0)
-        self.height = max(self.ring_top(spec) + 1.2 + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
-
-    def top(self, spec):
-        return self.pair_bottom + max([spec["pair"][1]] + [side[3] for side in spec.get("sides", ())])
-
-    def ring_top(self, spec):
-        return self.top(spec) + 0.34 + SOURCE + 0.25 + 0.6 + RING
+        self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 1.5)
+        self.nbias = self.tail_rows[0] + TAIL_FINGER + 0.75
+        self.middle = self.tail_rows[1] + TAIL_FINGER + 0.6
+        finger = max(spec["finger"] for spec in specs)
+        self.top = snap(self.middle + RING + 0.5 + 2.45 + finger)
+        self.near = self.top + 0.9
+        self.far = self.near + 1.2
+        self.ring_top = self.far + 1.4
+        self.load_foot = self.ring_top + 1.5
+        self.height = max(self.load_foot + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
+        self.vdd = self.height - 1.0
 
 
-def over_lines(bottom, width, nets):
-    return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
-
-
-# a pair with its tail below it in a ptap ring, and its loads above. The A gates meet their line below
-# the pair and the B gates theirs above it, and the drain lines run across the fingers between them.
-# A shared source alternates between a line below and one above, so that both gate lines are crossed
-# alike. The inputs arrive at the left edge on the heights of the drain lines and step to the gate lines.
+# one tile: a common-centroid pair in a ptap ring with its tail below and its loads above.
+# Unit A drives the near drain line and unit B the far one. The inputs arrive on the drain heights
+# and step down, nested so that they never cross, onto the gate lines: the near input to B's gate
+# line, the far one to A's, which keeps the wiring of every stage output node the same length on
+# either side.
 def stage(layout, name, spec, frame):
     sheet = Sheet(layout, name)
-    pattern, width, length, devices = spec["pair"]
+    finger, length, pattern, devices = spec["finger"], spec["length"], spec["pattern"], spec["devices"]
     first, second = devices["A"], devices["B"]
-    jogs = (RING + 0.65, RING + 0.65 + TRACK)
-    start = RING + 1.4 + TRACK + spec.get("margin", 0)
-    top = frame.top(spec)
-    ring_top = frame.ring_top(spec)
+    bottom = frame.top - finger
+    gate_lines = {first[1]: bottom - 0.9, second[1]: bottom - 2.1}
+    drain_lines = {first[0]: frame.near, second[0]: frame.far}
+    outer_jog, inner_jog = RING + 1.0, RING + 2.4
+    start = inner_jog + 1.0 + spec.get("margin", 0.0)
+    row = Row(sheet, start, bottom, pattern, devices, finger, length)
 
-    # pair and its side devices
-    sides = spec.get("sides", [])
-    x, rows = start, []
-    for side in sides[:1] + [None] + sides[1:]:
-        if side:
-            drain, gate, fingers, side_width = side
-            rows.append(Row(sheet, x, frame.pair_bottom, plain(fingers, drain, gate), side_width, length))
-        else:
-            rows.append(Row(sheet, x, frame.pair_bottom, units(pattern, devices), width, length))
-            pair = rows[-1]
-        x = rows[-1].right + 1.0
-    tile = x - 1.0 + start
-    centre = tile / 2
+    # gates, drains and sources of the pair
+    gate_ends = {}
 
-    gate_lines = {"below": frame.gates, "above": top + 0.34}
-    gate_sides = {first[1]: "below", second[1]: "above"}
-    drain_lines = {first[0]: frame.lines[0], second[0]: frame.lines[1]}
-    low, high = gate_lines["below"] - SOURCE, gate_lines["above"] + SOURCE
-    if first[2] == second[2]:
-        source_lines = {first[2]: [high, low]}
-    else:
-        source_lines = {first[2]: [low], second[2]: [high]}
-    ends = {}
-    for row in rows:
-        for net, (left, right) in row.straps(gate_sides, gate_lines, drain_lines, source_lines).items():
-            old = ends.get(net, [left, right])
-            ends[net] = [min(old[0], left), max(old[1], right)]
+    def gate(net, x, y):
+        sheet.via(1, 2, x, y)
+        sheet.vline(2, x, gate_lines[net] - 0.145, y)
+        sheet.via(2, 3, x, gate_lines[net], bare={3})
+        gate_ends[net] = max(gate_ends.get(net, x), x)
 
-    # tail
-    tail_pattern, tail_width, tail_length, tail_devices = spec["tail"]
-    tail_islands = units(tail_pattern, tail_devices)
-    tail_span = sum(len(gates) * (0.38 + tail_length) + 0.3 for _, gates in tail_islands) + 0.6 * (len(tail_islands) - 1)
-    tail = Row(sheet, centre - tail_span / 2, frame.tail_bottom, tail_islands, tail_width, tail_length)
-    drains = sorted({device[0] for device in tail_devices.values()})
-    tail_over = over_lines(tail.bottom, tail_width, ["vss"] + drains)
-    tail_ends = tail.straps({}, {"below": frame.nbias}, tail_over, {})
+    row.gates("below", gate)
+    drain_starts = {net: min(xs) for net, xs in row.drains_up(drain_lines).items()}
+    sources = sorted({device[2] for device in devices.values()})
+    source_lines = {net: bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
+    row.across(source_lines)
+    risers = {net: row.right + 0.6 + n * 1.0 for n, net in enumerate(sources)}
+    right_edge = max(risers.values())
+    if spec.get("degeneration"):
+        resistor_width, resistor_length = spec["degeneration"]
+        resistor_x = right_edge + 1.2 + resistor_width / 2
+        right_edge = resistor_x + resistor_width / 2
+    tile = right_edge + 1.2 + RING
+    centre = row.centre
+
+    # input steps and lines
+    sheet.hline(3, 0, outer_jog + 0.1, frame.near)
+    sheet.vline(3, outer_jog, gate_lines[second[1]] - 0.1, frame.near + 0.1)
+    sheet.hline(3, outer_jog - 0.1, gate_ends[second[1]] + 0.145, gate_lines[second[1]])
+    sheet.hline(3, 0, inner_jog + 0.1, frame.far)
+    sheet.vline(3, inner_jog, gate_lines[first[1]] - 0.1, frame.far + 0.1)
+    sheet.hline(3, inner_jog - 0.1, gate_ends[first[1]] + 0.145, gate_lines[first[1]])
+    for net, y in drain_lines.items():
+        sheet.hline(3, drain_starts[net] - 0.145, tile, y)
+
+    # tail rows, gates facing the nbias line
+    tail_pattern, tail_devices = spec["tail"]
+    tail_nets = sorted({device[0] for device in tail_devices.values()})
+    rows = []
+    for n, part in enumerate(tail_pattern):
+        y = frame.tail_rows[n + 2 - len(tail_pattern)]
+        units = len(part)
+        span = units * 2 * 1.38 + 0.30 + 2 * 1.38
+        tail = Row(sheet, centre - span / 2, y, part, tail_devices, TAIL_FINGER, 1.0)
+        tail.gates("above" if y == frame.tail_rows[0] else "below", lambda net, x, y: sheet.via(1, 2, x, y))
+        lines = over_lines(y, TAIL_FINGER, ["vss"] + tail_nets)
+        tail.across(lines)
+        tail.across(lines, "drains")
+        sheet.hline(2, RING / 2, tile - RING / 2, lines["vss"], 1.0)
+        sheet.via(1, 2, RING / 2, lines["vss"])
+        sheet.via(1, 2, tile - RING / 2, lines["vss"])
+        for net in tail_nets:
+            sheet.hline(2, tail.left, risers[net] + 0.5, lines[net], 1.0)
+        rows.append(lines)
 
     # pair sources down to the tail drains
-    nets = sorted(source_lines)
-    for n, net in enumerate(nets):
-        x = centre + (n - (len(nets) - 1) / 2) * 4.0
-        heights = source_lines[net]
-        sheet.vline(3, x, tail_over[net] - 0.145, max(heights) + 0.145)
-        for y in heights + [tail_over[net]]:
-            sheet.via(2, 3, x, y)
-            if y in heights:
-                key = (net, y)
-                ends[key] = [min(ends[key][0], x), max(ends[key][1], x)]
-
-    # sources out to the left, where asked
-    for net, (tap, rise) in spec.get("taps", {}).items():
-        y = source_lines[net][0]
-        ends[(net, y)][0] = min(ends[(net, y)][0], tap)
-        sheet.via(2, 3, tap, y)
-        sheet.vline(3, tap, y - 0.145, ring_top + rise + 0.145)
-        sheet.via(3, 4, tap, ring_top + rise)
+    for net, y in source_lines.items():
+        sheet.hline(2, row.left, risers[net] + 0.145, y, 0.3)
+        lowest = min(lines[net] for lines in rows)
+        sheet.vline(3, risers[net], lowest - 0.3, y + 0.145, 0.6)
+        for height in [y] + [lines[net] for lines in rows]:
+            sheet.via(2, 3, risers[net], height)
+    sheet.hline(2, 0, tile, frame.nbias, 1.1)
 
     # degeneration resistor beside the pair, across its two sources
     if spec.get("degeneration"):
-        resistor_width, resistor_length = spec["degeneration"]
-        x = pair.right + 1.5 + resistor_width / 2
-        bottom = (pair.bottom + pair.top - resistor_length) / 2
-        sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, x - resistor_width / 2, bottom)
-        for net, end in ((first[2], bottom - 0.2), (second[2], bottom + resistor_length + 0.2)):
-            y = source_lines[net][0]
-            ends[(net, y)][1] = max(ends[(net, y)][1], x)
-            sheet.via(1, 2, x, end)
-            sheet.vline(2, x, min(end, y) - 0.145, max(end, y) + 0.145)
+        low = (row.bottom + row.top - resistor_length) / 2
+        sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, resistor_x - resistor_width / 2, low)
+        for net, end in zip(sources, (low - 0.2, low + resistor_length + 0.2)):
+            sheet.hline(2, risers[net], resistor_x + 0.145, source_lines[net], 0.3)
+            sheet.via(1, 2, resistor_x, end)
+            sheet.vline(2, resistor_x, min(end, source_lines[net]) - 0.145, max(end, source_lines[net]) + 0.145)
 
-    # horizontal lines
-    for key, (left, right) in ends.items():
-        if isinstance(key, tuple):
-            sheet.hline(2, left - 0.145, right + 0.145, key[1], 0.5)
-    for net, y in tail_over.items():
-        left, right = tail_ends[net]
-        if net == "vss":
-            left, right = RING / 2, tile - RING / 2
-            sheet.via(1, 2, left, y)
-            sheet.via(1, 2, right, y)
-        sheet.hline(2, left - 0.145, right + 0.145, y, 1.0)
-    for gate, jog, level in ((first[1], jogs[0], frame.lines[1]), (second[1], jogs[1], frame.lines[0])):
-        y = gate_lines[gate_sides[gate]]
-        sheet.hline(2, jog - 0.145, ends[gate][1] + 0.145, y)
-        sheet.hline(2, 0, jog + 0.145, level)
-        sheet.vline(3, jog, min(y, level) - 0.145, max(y, level) + 0.145)
-        sheet.via(2, 3, jog, y)
-        sheet.via(2, 3, jog, level)
-    for net, y in drain_lines.items():
-        sheet.hline(2, ends[net][0] - 0.145, tile, y)
-    sheet.hline(2, 0, tile, frame.nbias, 0.4)
+    # taps of the sources to the left, up past the ring on metal4
+    for net, (x, rise) in spec.get("taps", {}).items():
+        sheet.hline(2, x - 0.145, row.left, source_lines[net], 0.3)
+        sheet.via(2, 4, x, source_lines[net])
+        sheet.vline(4, x, source_lines[net] - 0.145, frame.ring_top + rise + 0.145)
 
-    ring(sheet, 0, 0, tile, ring_top, [frame.middle])
-    vdd = frame.height - 1.0
-    sheet.hline(2, 0, tile, vdd, 1.6)
+    if spec.get("neutralizers"):
+        neutralizers(sheet, centre, spec["neutralizers"], (gate_lines[second[1]], frame.near), (gate_lines[first[1]], frame.far))
+
+    ring(sheet, 0, 0, tile, frame.ring_top, [frame.middle])
+    sheet.hline(2, 0, tile, frame.vdd, 1.6)
     if spec.get("loads"):
         load_width, load_length, pieces = spec["loads"]
-        loads(sheet, centre, ring_top + 1.2, load_width, load_length, pieces, drain_lines, [second[0], first[0]], vdd)
+        loads(sheet, centre, frame.load_foot, load_width, load_length, pieces, drain_lines, [first[0], second[0]], frame.vdd)
 
-    sheet.label(2, first[1], 0.1, frame.lines[1])
-    sheet.label(2, second[1], 0.1, frame.lines[0])
-    sheet.label(2, first[0], tile - 0.1, frame.lines[0])
-    sheet.label(2, second[0], tile - 0.1, frame.lines[1])
-    sheet.label(2, "nbias", 0.1, frame.nbias)
-    sheet.label(2, "vdd", 0.1, vdd)
-    sheet.label(1, "vss", 0.3, 0.3)
-    sheet.width, sheet.centre, sheet.ring_top = tile, centre, ring_top
+    sheet.width, sheet.centre, sheet.row, sheet.risers = tile, centre, row, risers
     return sheet
+
+
+# the two neutralizing capacitors over the pair, each dropping straight from its bottom plate onto its
+# drain line and from its top plate onto its gate line. The one on B's gate is set lower by the gate
+# line spacing, so that both top-plate bridges are alike.
+def neutralizers(sheet, centre, offset, left, right):
+    side = 3.5
+    for sign, (gate, drain) in ((-1, left), (1, right)):
+        x = centre + sign * offset
+        plate = gate + 0.55
+        sheet.device("cmim", {"w": side, "l": side}, x - side / 2, plate + 0.6)
+        sheet.via(3, 5, x - sign * (side / 2 + 0.3), drain, bare={3})
+        sheet.via(3, 6, x, gate, bare={3})
+        sheet.box(METAL[6], x - 0.82, gate - 0.82, x + 0.82, plate + 0.6 + 2.0)
 
 
 # two loads between dummy resistors tied to vdd at both ends. A load of one piece runs from vdd at its head
 # to its output at its foot; a longer one is made of an even number of equal pieces in series, interleaved
-# ABBA, so that vdd and the output are both at its feet
+# ABBA, so that vdd and the output are both at its feet. The feet step down to the drain lines on metal4,
+# which crosses the other line.
 def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
-    pitch = width + 1.0
+    pitch = max(width + 1.0, 2.0) if pieces == 1 else width + 1.0
     pattern = ["A", "B"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
     pattern = ["dummy"] + pattern + ["dummy"]
     nets = dict(zip("AB", order))
@@ -352,9 +319,9 @@ def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
             sheet.vline(2, x, foot - 0.145, vdd, min(width * 0.6, 0.6))
 
     def drop(x, net):
-        sheet.via(1, 3, x, foot)
-        sheet.vline(3, x, min(lines.values()) - 0.145, foot + 0.145)
-        sheet.via(2, 3, x, lines[net])
+        sheet.via(1, 4, x, foot)
+        sheet.vline(4, x, lines[net] - 0.145, foot + 0.145)
+        sheet.via(3, 4, x, lines[net], bare={3})
 
     def join(a, b, y, level):
         if level == 1:
@@ -379,33 +346,38 @@ def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
         drop(spots[chain[-1]], nets[letter])
 
 
-# sizes from the schematics
-
-INPUT_STAGE = {
-    "pair": ("ABBA" * 4, 6.0, 0.13, {"A": ("outn", "inp", "sourcep"), "B": ("outp", "inn", "sourcen")}),
-    "tail": ("ABBA" * 2, 10.0, 1.0, {"A": ("sourcep", "nbias", "vss"), "B": ("sourcen", "nbias", "vss")}),
-    "loads": (1.0, 77.5, 1),
-    "degeneration": (1.0, 6.0),
-    "margin": 3.0,
-    "taps": {"sourcen": (RING + 2.0, 5.0), "sourcep": (RING + 4.0, 7.0)},
-}
-
-STAGE = {
-    "pair": ("ABBA" * 4, 2.0, 0.13, {"A": ("outn", "inp", "tail"), "B": ("outp", "inn", "tail")}),
-    "sides": [("outp", "inp", 8, 3.0), ("outn", "inn", 8, 3.0)],
-    "tail": ("A" * 8, 10.0, 1.0, {"A": ("tail", "nbias", "vss")}),
-    "loads": (1.0, 77.5, 1),
-}
+# sizes from the schematics; A drives the near drain line, and the far input line of each tile is
+# the near one of the tile before it turned round, so A of the next tile is gated by B's drain
 
 PREAMP = {
-    "pair": ("ABBA" * 4, 8.0, 1.5, {"A": ("pp", "gn", "ptail"), "B": ("pn", "gp", "ptail")}),
-    "tail": ("A", 10.0, 1.0, {"A": ("ptail", "nbias", "vss")}),
+    "finger": 8.0, "length": 1.5, "pattern": "ABBA" * 4,
+    "devices": {"A": ("pn", "gp", "ptail"), "B": ("pp", "gn", "ptail")},
+    "tail": (["A"], {"A": ("ptail", "nbias", "vss")}),
     "loads": (0.5, 295.0, 4),
 }
 
 OUTPUT_PAIR = {
-    "pair": ("ABBA" * 5, 4.0, 0.26, {"A": ("in", "pn", "otail"), "B": ("ip", "pp", "otail")}),
-    "tail": ("A" * 7, 10.0, 1.0, {"A": ("otail", "nbias", "vss")}),
+    "finger": 4.0, "length": 0.26, "pattern": "ABBA" * 5,
+    "devices": {"A": ("ip", "pp", "otail"), "B": ("in", "pn", "otail")},
+    "tail": (["AAAAAAA"], {"A": ("otail", "nbias", "vss")}),
+}
+
+INPUT_STAGE = {
+    "finger": 6.0, "length": 0.13, "pattern": "ABBA" * 4,
+    "devices": {"A": ("outp", "inn", "sourcen"), "B": ("outn", "inp", "sourcep")},
+    "tail": (["ABBA", "BAAB"], {"A": ("sourcen", "nbias", "vss"), "B": ("sourcep", "nbias", "vss")}),
+    "loads": (1.0, 77.5, 1),
+    "degeneration": (1.0, 6.0),
+    "margin": 2.2,
+    "taps": {"sourcen": (RING + 3.4, 5.0), "sourcep": (RING + 4.4, 7.0)},
+}
+
+STAGE = {
+    "finger": 2.0, "length": 0.13, "pattern": "ABBA" * 4,
+    "devices": {"A": ("outp", "inn", "tail"), "B": ("outn", "inp", "tail")},
+    "tail": (["AAAA", "AAAA"], {"A": ("tail", "nbias", "vss")}),
+    "loads": (1.0, 77.5, 1),
+    "neutralizers": 3.85,
 }
 
 
@@ -438,37 +410,37 @@ def main():
     width = x
     entry = origins[2]
 
-    # termination, over the end of the output pair where inp and inn run
-    low, high = frame.lines
-    foot = output.ring_top + 16.0
-    rise = first.ring_top + 3.0
+    # termination, above the end of the output pair where inp and inn run
+    foot = frame.ring_top + 1.5
     ends = []
-    for n, line in enumerate((high, low)):
+    for n, line in enumerate((frame.far, frame.near)):
         left = entry - 11.0 + n * 5.0
         top.device("rsil", {"w": 4.0, "l": 27.5}, left, foot)
-        top.via(1, 3, left + 2.0, foot - 0.2)
-        top.vline(3, left + 2.0, low - 0.145, foot - 0.055)
-        top.via(2, 3, left + 2.0, line)
+        top.via(1, 4, left + 2.0, foot - 0.2)
+        top.vline(4, left + 2.0, line - 0.145, foot - 0.055)
+        top.via(3, 4, left + 2.0, line, bare={3})
         ends.append(left + 2.0)
     head = foot + 27.5 + 0.2
     top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
 
-    # centre tap capacitor over the preamp. Its bottom plate is vss and shields the slow loop below it,
-    # which leaves the space beside the loads free for the degeneration capacitor
-    top.via(1, 5, 1.5, preamp.ring_top - 0.3)
-    tap = (1.0 + 36.5 + 2.0, 30.0)
-    mim(top, 36.5, 1.0, 1.0, tap, None)
-    top.via(1, 3, ends[1], head)
-    route = rise + 44.0
-    top.vline(3, ends[1], head, route + 0.145)
-    top.via(3, 4, ends[1], route)
-    top.hline(4, tap[0] - 0.15, ends[1] + 0.145, route)
+    # centre tap capacitor over the preamp, clear of its loads. Its bottom plate is vss and shields
+    # the slow loop below it.
+    corner = 8.5
+    top.via(1, 5, corner + 0.5, 0.3)
+    tap = (corner + 36.5 + 2.0, 30.0)
+    mim(top, 36.5, corner, 1.0, tap, None)
+    top.via(1, 3, ends[0], head)
+    route = frame.ring_top + 3.0 + 40.0 + 1.6
+    top.vline(3, ends[0], head, route + 0.145)
+    top.via(3, 4, ends[0], route)
+    top.hline(4, tap[0] - 0.15, ends[0] + 0.145, route)
     top.vline(4, tap[0], tap[1] - 0.145, route + 0.15)
 
-    # S1 degeneration capacitor, clear of any signal below it
+    # S1 degeneration capacitor above the output pair, clear of any signal below it
     right = entry - 13.0
     corner = right - 2.0 - 40.0
-    sources = {net: (entry + tap_x, first.ring_top + rise_y) for net, (tap_x, rise_y) in INPUT_STAGE["taps"].items()}
+    rise = frame.ring_top + 3.0
+    sources = {net: (entry + tap_x, frame.ring_top + tap_rise) for net, (tap_x, tap_rise) in INPUT_STAGE["taps"].items()}
     plate = (right - 3.0, sources["sourcen"][1])
     mim(top, 40.0, corner, rise, (right, sources["sourcep"][1]), plate)
     top.hline(4, plate[0] - 0.145, sources["sourcen"][0] + 0.145, plate[1])
@@ -476,14 +448,14 @@ def main():
 
     # ports
     top.label(1, "vss", 0.3, 0.3)
-    top.label(2, "vdd", 0.5, frame.height - 1.0)
+    top.label(2, "vdd", 0.5, frame.vdd)
     top.label(2, "nbias", 0.2, frame.nbias)
-    top.label(2, "gn", 0.2, high)
-    top.label(2, "gp", 0.2, low)
-    top.label(2, "inp", entry - 0.3, high)
-    top.label(2, "inn", entry - 0.3, low)
-    top.label(2, "sp", width - 0.2, high)
-    top.label(2, "sn", width - 0.2, low)
+    top.label(3, "gp", 0.05, frame.far)
+    top.label(3, "gn", 0.05, frame.near)
+    top.label(3, "inp", entry - 0.3, frame.near)
+    top.label(3, "inn", entry - 0.3, frame.far)
+    top.label(3, "sp", width - 0.2, frame.near)
+    top.label(3, "sn", width - 0.2, frame.far)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
