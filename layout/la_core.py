@@ -101,13 +101,16 @@ class Row:
         self.right = right + pitch + 0.30
         self.centre = (self.left + self.right) / 2
 
-    def gates(self, side, connect):
+    # a poly bar over the two gates of each unit, below or above the row as sides gives for its net,
+    # with a contact in line with the drain; a dummy's bar is contacted over its outer strip
+    def gates(self, sides, connect):
         sheet = self.sheet
-        if side == "below":
-            low, high, y, edge = self.bottom - 0.52, self.bottom - 0.18, self.bottom - 0.35, self.bottom
-        else:
-            low, high, y, edge = self.top + 0.18, self.top + 0.52, self.top + 0.35, self.top
         for left, right, x, net, dummy in self.bars:
+            side = sides[net] if net in sides else ("below" if x < self.centre else "above")
+            if side == "below":
+                low, high, y, edge = self.bottom - 0.52, self.bottom - 0.18, self.bottom - 0.35, self.bottom
+            else:
+                low, high, y, edge = self.top + 0.18, self.top + 0.52, self.top + 0.35, self.top
             sheet.box(POLY, left, low, right, high)
             sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
             sheet.box(METAL[1], x - 0.155, y - 0.155, x + 0.155, y + 0.155)
@@ -116,15 +119,15 @@ class Row:
             else:
                 connect(net, x, y)
 
-    # drains reach their lines above the row: a via at the top of each drain strip, then metal2
-    def drains_up(self, lines):
+    # drains reach their lines above or below the row: a via at that end of each drain strip, then metal2
+    def drain_stubs(self, lines):
         sheet = self.sheet
         reach = {}
         for x, net in self.drains:
-            top = self.top
-            sheet.box(METAL[1], x - 0.105, top - 0.29, x + 0.105, top)
-            sheet.box(CUT[1], x - 0.095, top - 0.24, x + 0.095, top - 0.05)
-            sheet.vline(2, x, top - 0.29, lines[net] + 0.145)
+            end, sign = (self.top, -1) if lines[net] > self.top else (self.bottom, 1)
+            sheet.box(METAL[1], x - 0.105, end, x + 0.105, end + sign * 0.29)
+            sheet.box(CUT[1], x - 0.095, end + sign * 0.05, x + 0.095, end + sign * 0.24)
+            sheet.vline(2, x, min(end + sign * 0.29, lines[net] - 0.145), max(end + sign * 0.29, lines[net] + 0.145))
             sheet.box(CUT[2], x - 0.095, lines[net] - 0.095, x + 0.095, lines[net] + 0.095)
             reach.setdefault(net, []).append(x)
         return reach
@@ -161,53 +164,61 @@ def ring(sheet, x1, y1, x2, y2, middle=()):
 
 # stage tiles
 
-# heights shared by the tiles. The pair rows stand with their tops on one height, so that the drain
-# lines of one tile run straight on as the input lines of the next; the tails sit in two rows below,
-# their gates facing the nbias line between them.
+# heights shared by the tiles: the tails sit in two rows, their gates facing the nbias line between
+# them, and every pair row is centred on one height above them, so that where fingers of two widths
+# meet the lines of both sides step by the same amount
 class Frame:
     def __init__(self, specs):
         self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 1.5)
         self.nbias = self.tail_rows[0] + TAIL_FINGER + 0.75
         self.middle = self.tail_rows[1] + TAIL_FINGER + 0.6
         finger = max(spec["finger"] for spec in specs)
-        self.top = snap(self.middle + RING + 0.5 + 2.45 + finger)
-        self.near = self.top + 0.9
-        self.far = self.near + 1.2
-        self.ring_top = self.far + 1.4
-        self.load_foot = self.ring_top + 1.5
-        self.height = max(self.load_foot + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
+        self.centre = snap(self.middle + RING + 0.6 + 2.1 + finger / 2)
+        self.height = max(self.foot(spec) + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
         self.vdd = self.height - 1.0
 
+    def lines(self, finger):
+        top, bottom = self.centre + finger / 2, self.centre - finger / 2
+        return {"above": (top + 0.9, top + 2.1), "below": (bottom - 0.9, bottom - 2.1)}
 
-# one tile: a common-centroid pair in a ptap ring with its tail below and its loads above.
-# Unit A drives the near drain line and unit B the far one. The inputs arrive on the drain heights
-# and step down, nested so that they never cross, onto the gate lines: the near input to B's gate
-# line, the far one to A's, which keeps the wiring of every stage output node the same length on
-# either side.
-def stage(layout, name, spec, frame):
+    def ring_top(self, spec):
+        return self.lines(spec["finger"])["above"][1] + 1.4
+
+    def foot(self, spec):
+        return self.ring_top(spec) + 1.5
+
+
+# one tile: a common-centroid pair in a ptap ring with its tail below and its loads above. Unit A has
+# its gate line below the row and its drain line above, unit B the reverse, each gate line inside
+# the drain line on its side. A tile's drain lines run on as the next tile's inputs and step in to
+# its gate lines, so that every line runs beside the line of the same sign on the other side of a
+# stage, as the neutralizing capacitors do, and the p and n sides mirror each other.
+def stage(layout, name, spec, frame, after=None):
     sheet = Sheet(layout, name)
     finger, length, pattern, devices = spec["finger"], spec["length"], spec["pattern"], spec["devices"]
     first, second = devices["A"], devices["B"]
-    bottom = frame.top - finger
-    gate_lines = {first[1]: bottom - 0.9, second[1]: bottom - 2.1}
-    drain_lines = {first[0]: frame.near, second[0]: frame.far}
-    outer_jog, inner_jog = RING + 1.0, RING + 2.4
-    start = inner_jog + 1.0 + spec.get("margin", 0.0)
-    row = Row(sheet, start, bottom, pattern, devices, finger, length)
+    heights = frame.lines(finger)
+    exits = frame.lines(after or finger)
+    gate_lines = {first[1]: heights["below"][0], second[1]: heights["above"][0]}
+    drain_lines = {first[0]: heights["above"][1], second[0]: heights["below"][1]}
+    jog = RING + 1.0
+    start = jog + 1.0 + spec.get("margin", 0.0)
+    row = Row(sheet, start, frame.centre - finger / 2, pattern, devices, finger, length)
+    ring_top = frame.ring_top(spec)
 
     # gates, drains and sources of the pair
     gate_ends = {}
 
     def gate(net, x, y):
         sheet.via(1, 2, x, y)
-        sheet.vline(2, x, gate_lines[net] - 0.145, y)
+        sheet.vline(2, x, min(y, gate_lines[net] - 0.145), max(y, gate_lines[net] + 0.145))
         sheet.via(2, 3, x, gate_lines[net], bare={3})
         gate_ends[net] = max(gate_ends.get(net, x), x)
 
-    row.gates("below", gate)
-    drain_starts = {net: min(xs) for net, xs in row.drains_up(drain_lines).items()}
+    row.gates({first[1]: "below", second[1]: "above"}, gate)
+    drain_starts = {net: min(xs) for net, xs in row.drain_stubs(drain_lines).items()}
     sources = sorted({device[2] for device in devices.values()})
-    source_lines = {net: bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
+    source_lines = {net: row.bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
     row.across(source_lines)
     risers = {net: row.right + 0.6 + n * 1.0 for n, net in enumerate(sources)}
     right_edge = max(risers.values())
@@ -215,18 +226,22 @@ def stage(layout, name, spec, frame):
         resistor_width, resistor_length = spec["degeneration"]
         resistor_x = right_edge + 1.2 + resistor_width / 2
         right_edge = resistor_x + resistor_width / 2
-    tile = right_edge + 1.2 + RING
-    centre = row.centre
+    tile = right_edge + 1.2 + RING + spec.get("right", 0.0)
+    if spec.get("loads"):
+        spots = load_spots(spec["loads"], right_edge + 0.8 if spec.get("loads_at") != "centre" else None, row.centre)
+        tile = max(tile, spots["ends"][1] + 0.5 + RING)
 
-    # input steps and lines
-    sheet.hline(3, 0, outer_jog + 0.1, frame.near)
-    sheet.vline(3, outer_jog, gate_lines[second[1]] - 0.1, frame.near + 0.1)
-    sheet.hline(3, outer_jog - 0.1, gate_ends[second[1]] + 0.145, gate_lines[second[1]])
-    sheet.hline(3, 0, inner_jog + 0.1, frame.far)
-    sheet.vline(3, inner_jog, gate_lines[first[1]] - 0.1, frame.far + 0.1)
-    sheet.hline(3, inner_jog - 0.1, gate_ends[first[1]] + 0.145, gate_lines[first[1]])
-    for net, y in drain_lines.items():
-        sheet.hline(3, drain_starts[net] - 0.145, tile, y)
+    # input steps and lines, and a step at the right edge onto the next tile's heights
+    turn = tile - RING - 0.6
+    for side, gate_net, drain_net in (("above", second[1], first[0]), ("below", first[1], second[0])):
+        entry, line = heights[side][1], gate_lines[gate_net]
+        sheet.hline(3, 0, jog + 0.1, entry)
+        sheet.vline(3, jog, min(entry, line) - 0.1, max(entry, line) + 0.1)
+        sheet.hline(3, jog - 0.1, gate_ends[gate_net] + 0.145, line)
+        line, exit = drain_lines[drain_net], exits[side][1]
+        sheet.hline(3, drain_starts[drain_net] - 0.145, turn + 0.1, line)
+        sheet.vline(3, turn, min(line, exit) - 0.1, max(line, exit) + 0.1)
+        sheet.hline(3, turn - 0.1, tile, exit)
 
     # tail rows, gates facing the nbias line
     tail_pattern, tail_devices = spec["tail"]
@@ -234,10 +249,10 @@ def stage(layout, name, spec, frame):
     rows = []
     for n, part in enumerate(tail_pattern):
         y = frame.tail_rows[n + 2 - len(tail_pattern)]
-        units = len(part)
-        span = units * 2 * 1.38 + 0.30 + 2 * 1.38
-        tail = Row(sheet, centre - span / 2, y, part, tail_devices, TAIL_FINGER, 1.0)
-        tail.gates("above" if y == frame.tail_rows[0] else "below", lambda net, x, y: sheet.via(1, 2, x, y))
+        span = len(part) * 2 * 1.38 + 0.30 + 2 * 1.38
+        tail = Row(sheet, row.centre - span / 2, y, part, tail_devices, TAIL_FINGER, 1.0)
+        side = "above" if y == frame.tail_rows[0] else "below"
+        tail.gates({"nbias": side, "vss": side}, lambda net, x, y: sheet.via(1, 2, x, y))
         lines = over_lines(y, TAIL_FINGER, ["vss"] + tail_nets)
         tail.across(lines)
         tail.across(lines, "drains")
@@ -247,15 +262,20 @@ def stage(layout, name, spec, frame):
         for net in tail_nets:
             sheet.hline(2, tail.left, risers[net] + 0.5, lines[net], 1.0)
         rows.append(lines)
-
-    # pair sources down to the tail drains
-    for net, y in source_lines.items():
-        sheet.hline(2, row.left, risers[net] + 0.145, y, 0.3)
-        lowest = min(lines[net] for lines in rows)
-        sheet.vline(3, risers[net], lowest - 0.3, y + 0.145, 0.6)
-        for height in [y] + [lines[net] for lines in rows]:
-            sheet.via(2, 3, risers[net], height)
     sheet.hline(2, 0, tile, frame.nbias, 1.1)
+
+    # pair sources down to the tail drains, on metal4 past the lower drain line
+    below = heights["below"][1] - 0.8
+    for net, y in source_lines.items():
+        x = risers[net]
+        sheet.hline(2, row.left, x + 0.145, y, 0.3)
+        sheet.via(2, 4, x, y)
+        sheet.vline(4, x, below - 0.145, y + 0.145)
+        sheet.via(3, 4, x, below)
+        lowest = min(lines[net] for lines in rows)
+        sheet.vline(3, x, lowest - 0.3, below + 0.145, 0.6)
+        for height in [lines[net] for lines in rows]:
+            sheet.via(2, 3, x, height)
 
     # degeneration resistor beside the pair, across its two sources
     if spec.get("degeneration"):
@@ -270,47 +290,60 @@ def stage(layout, name, spec, frame):
     for net, (x, rise) in spec.get("taps", {}).items():
         sheet.hline(2, x - 0.145, row.left, source_lines[net], 0.3)
         sheet.via(2, 4, x, source_lines[net])
-        sheet.vline(4, x, source_lines[net] - 0.145, frame.ring_top + rise + 0.145)
+        sheet.vline(4, x, source_lines[net] - 0.145, ring_top + rise + 0.145)
 
     if spec.get("neutralizers"):
-        neutralizers(sheet, centre, spec["neutralizers"], (gate_lines[second[1]], frame.near), (gate_lines[first[1]], frame.far))
+        x = row.left + spec["neutralizers"]
+        neutralizer(sheet, x, heights["above"], 1)
+        neutralizer(sheet, x, heights["below"], -1)
 
-    ring(sheet, 0, 0, tile, frame.ring_top, [frame.middle])
+    ring(sheet, 0, 0, tile, ring_top, [frame.middle])
     sheet.hline(2, 0, tile, frame.vdd, 1.6)
     if spec.get("loads"):
-        load_width, load_length, pieces = spec["loads"]
-        loads(sheet, centre, frame.load_foot, load_width, load_length, pieces, drain_lines, [first[0], second[0]], frame.vdd)
+        loads(sheet, spots, frame.foot(spec), spec["loads"], drain_lines, [first[0], second[0]], frame.vdd)
 
-    sheet.width, sheet.centre, sheet.row, sheet.risers = tile, centre, row, risers
+    sheet.width, sheet.ring_top, sheet.risers = tile, ring_top, risers
+    sheet.drains = drain_lines
     return sheet
 
 
-# the two neutralizing capacitors over the pair, each dropping straight from its bottom plate onto its
-# drain line and from its top plate onto its gate line. The one on B's gate is set lower by the gate
-# line spacing, so that both top-plate bridges are alike.
-def neutralizers(sheet, centre, offset, left, right):
+# a neutralizing capacitor beside the row on one side of it, its top plate stepping straight down
+# onto the gate line there and its bottom plate onto the drain line
+def neutralizer(sheet, x, lines, sign):
     side = 3.5
-    for sign, (gate, drain) in ((-1, left), (1, right)):
-        x = centre + sign * offset
-        plate = gate + 0.55
-        sheet.device("cmim", {"w": side, "l": side}, x - side / 2, plate + 0.6)
-        sheet.via(3, 5, x - sign * (side / 2 + 0.3), drain, bare={3})
-        sheet.via(3, 6, x, gate, bare={3})
-        sheet.box(METAL[6], x - 0.82, gate - 0.82, x + 0.82, plate + 0.6 + 2.0)
+    gate, drain = lines
+    edge = gate + sign * 0.55
+    corner = edge + 0.6 if sign > 0 else edge - 0.6 - side
+    sheet.device("cmim", {"w": side, "l": side}, x - side / 2, corner)
+    sheet.via(3, 5, x + side / 2 + 0.3, drain, bare={3})
+    sheet.via(3, 6, x, gate, bare={3})
+    reach = corner + 2.0 if sign > 0 else corner + 1.5
+    sheet.box(METAL[6], x - 0.82, gate - sign * 0.82, x + 0.82, reach)
+
+
+# places of the load resistors: the B load's foot at b, so that its step to the drain line below the
+# row passes beside the row, or centred over the row when b is None
+def load_spots(spec, b, centre):
+    width, length, pieces = spec
+    pitch = max(width + 1.0, 2.0) if pieces == 1 else width + 1.0
+    pattern = ["A", "B"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
+    pattern = ["dummy"] + pattern + ["dummy"]
+    b_index = max(n for n, letter in enumerate(pattern) if letter == "B")
+    if b is None:
+        b = centre + (b_index - (len(pattern) - 1) / 2) * pitch
+    xs = [b + (n - b_index) * pitch for n in range(len(pattern))]
+    return {"pattern": pattern, "xs": xs, "ends": (xs[0] - width / 2, xs[-1] + width / 2)}
 
 
 # two loads between dummy resistors tied to vdd at both ends. A load of one piece runs from vdd at its head
 # to its output at its foot; a longer one is made of an even number of equal pieces in series, interleaved
-# ABBA, so that vdd and the output are both at its feet. The feet step down to the drain lines on metal4,
-# which crosses the other line.
-def loads(sheet, centre, bottom, width, length, pieces, lines, order, vdd):
-    pitch = max(width + 1.0, 2.0) if pieces == 1 else width + 1.0
-    pattern = ["A", "B"] if pieces == 1 else ["A", "B", "B", "A"] * (pieces // 2)
-    pattern = ["dummy"] + pattern + ["dummy"]
+# ABBA, so that vdd and the output are both at its feet. The feet step to the drain lines on metal4.
+def loads(sheet, spots, bottom, spec, lines, order, vdd):
+    width, length, pieces = spec
+    pattern, spots = spots["pattern"], spots["xs"]
     nets = dict(zip("AB", order))
     top = bottom + length / pieces
     foot, head = bottom - 0.2, top + 0.2
-    spots = [centre + (n - (len(pattern) - 1) / 2) * pitch for n in range(len(pattern))]
     for x, letter in zip(spots, pattern):
         sheet.device("rsil", {"w": width, "l": length / pieces}, x - width / 2, bottom)
         if letter == "dummy":
@@ -354,12 +387,14 @@ PREAMP = {
     "devices": {"A": ("pn", "gp", "ptail"), "B": ("pp", "gn", "ptail")},
     "tail": (["A"], {"A": ("ptail", "nbias", "vss")}),
     "loads": (0.5, 295.0, 4),
+    "loads_at": "centre",
 }
 
 OUTPUT_PAIR = {
     "finger": 4.0, "length": 0.26, "pattern": "ABBA" * 5,
     "devices": {"A": ("ip", "pp", "otail"), "B": ("in", "pn", "otail")},
     "tail": (["AAAAAAA"], {"A": ("otail", "nbias", "vss")}),
+    "right": 2.5,
 }
 
 INPUT_STAGE = {
@@ -368,8 +403,8 @@ INPUT_STAGE = {
     "tail": (["ABBA", "BAAB"], {"A": ("sourcen", "nbias", "vss"), "B": ("sourcep", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
     "degeneration": (1.0, 6.0),
-    "margin": 2.2,
-    "taps": {"sourcen": (RING + 3.4, 5.0), "sourcep": (RING + 4.4, 7.0)},
+    "margin": 3.0,
+    "taps": {"sourcen": (RING + 2.8, 5.0), "sourcep": (RING + 3.8, 7.0)},
 }
 
 STAGE = {
@@ -377,7 +412,7 @@ STAGE = {
     "devices": {"A": ("outp", "inn", "tail"), "B": ("outn", "inp", "tail")},
     "tail": (["AAAA", "AAAA"], {"A": ("tail", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
-    "neutralizers": 3.85,
+    "neutralizers": 3.0,
 }
 
 
@@ -396,9 +431,10 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     frame = Frame([PREAMP, OUTPUT_PAIR, INPUT_STAGE, STAGE])
-    tiles = [stage(layout, "la_core_" + name, spec, frame) for name, spec in
-             (("preamp", PREAMP), ("output_pair", OUTPUT_PAIR), ("input_stage", INPUT_STAGE), ("stage", STAGE))]
-    preamp, output, first, gain = tiles
+    preamp = stage(layout, "la_core_preamp", PREAMP, frame, OUTPUT_PAIR["finger"])
+    output = stage(layout, "la_core_output_pair", OUTPUT_PAIR, frame, INPUT_STAGE["finger"])
+    first = stage(layout, "la_core_input_stage", INPUT_STAGE, frame, STAGE["finger"])
+    gain = stage(layout, "la_core_stage", STAGE, frame)
     top = Sheet(layout, "la_core")
 
     # the row: loop transconductor, then S1 to S6
@@ -409,17 +445,21 @@ def main():
         x += tile.width
     width = x
     entry = origins[2]
+    inputs = frame.lines(INPUT_STAGE["finger"])
+    outputs = frame.lines(STAGE["finger"])
+    ports = frame.lines(PREAMP["finger"])
 
-    # termination, above the end of the output pair where inp and inn run
-    foot = frame.ring_top + 1.5
+    # termination, above the end of the output pair where inp and inn run; inn's resistor stands
+    # beyond the pair, so that its step down to the line below the row passes beside it
+    foot = output.ring_top + 1.5
     ends = []
-    for n, line in enumerate((frame.far, frame.near)):
-        left = entry - 11.0 + n * 5.0
-        top.device("rsil", {"w": 4.0, "l": 27.5}, left, foot)
-        top.via(1, 4, left + 2.0, foot - 0.2)
-        top.vline(4, left + 2.0, line - 0.145, foot - 0.055)
-        top.via(3, 4, left + 2.0, line, bare={3})
-        ends.append(left + 2.0)
+    for n, line in enumerate(output.drains.values()):
+        middle = origins[1] + max(output.risers.values()) + 1.2 - (1 - n) * 5.0
+        top.device("rsil", {"w": 4.0, "l": 27.5}, middle - 2.0, foot)
+        top.via(1, 4, middle, foot - 0.2)
+        top.vline(4, middle, line - 0.145, foot - 0.055)
+        top.via(3, 4, middle, line, bare={3})
+        ends.append(middle)
     head = foot + 27.5 + 0.2
     top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
 
@@ -429,8 +469,9 @@ def main():
     top.via(1, 5, corner + 0.5, 0.3)
     tap = (corner + 36.5 + 2.0, 30.0)
     mim(top, 36.5, corner, 1.0, tap, None)
+    rise = output.ring_top + 3.0
+    route = rise + 40.0 + 1.6
     top.via(1, 3, ends[0], head)
-    route = frame.ring_top + 3.0 + 40.0 + 1.6
     top.vline(3, ends[0], head, route + 0.145)
     top.via(3, 4, ends[0], route)
     top.hline(4, tap[0] - 0.15, ends[0] + 0.145, route)
@@ -439,8 +480,7 @@ def main():
     # S1 degeneration capacitor above the output pair, clear of any signal below it
     right = entry - 13.0
     corner = right - 2.0 - 40.0
-    rise = frame.ring_top + 3.0
-    sources = {net: (entry + tap_x, frame.ring_top + tap_rise) for net, (tap_x, tap_rise) in INPUT_STAGE["taps"].items()}
+    sources = {net: (entry + tap_x, first.ring_top + tap_rise) for net, (tap_x, tap_rise) in INPUT_STAGE["taps"].items()}
     plate = (right - 3.0, sources["sourcen"][1])
     mim(top, 40.0, corner, rise, (right, sources["sourcep"][1]), plate)
     top.hline(4, plate[0] - 0.145, sources["sourcen"][0] + 0.145, plate[1])
@@ -450,15 +490,18 @@ def main():
     top.label(1, "vss", 0.3, 0.3)
     top.label(2, "vdd", 0.5, frame.vdd)
     top.label(2, "nbias", 0.2, frame.nbias)
-    top.label(3, "gp", 0.05, frame.far)
-    top.label(3, "gn", 0.05, frame.near)
-    top.label(3, "inp", entry - 0.3, frame.near)
-    top.label(3, "inn", entry - 0.3, frame.far)
-    top.label(3, "sp", width - 0.2, frame.near)
-    top.label(3, "sn", width - 0.2, frame.far)
+    top.label(3, "gn", 0.05, ports["above"][1])
+    top.label(3, "gp", 0.05, ports["below"][1])
+    top.label(3, "inp", entry - 0.05, inputs["above"][1])
+    top.label(3, "inn", entry - 0.05, inputs["below"][1])
+    top.label(3, "sp", width - 0.05, outputs["above"][1])
+    top.label(3, "sn", width - 0.05, outputs["below"][1])
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
+    if os.environ.get("LA_DEV"):
+        open("/tmp/ext/heights", "w").write(f"{outputs['above'][1]} {outputs['below'][1]}")
+        open("/tmp/ext/edges", "w").write(" ".join(str(o) for o in origins + [width]))
 
 
 main()
