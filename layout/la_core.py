@@ -171,9 +171,8 @@ class Frame:
     def __init__(self, specs):
         self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 1.5)
         self.nbias = self.tail_rows[0] + TAIL_FINGER + 0.75
-        self.middle = self.tail_rows[1] + TAIL_FINGER + 0.6
         finger = max(spec["finger"] for spec in specs)
-        self.centre = snap(self.middle + RING + 0.6 + 2.1 + finger / 2)
+        self.centre = snap(self.tail_rows[1] + TAIL_FINGER + 0.6 + 2 * RING + 2.1 + finger / 2)
         self.height = max(self.foot(spec) + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
         self.vdd = self.height - 1.0
 
@@ -181,8 +180,12 @@ class Frame:
         top, bottom = self.centre + finger / 2, self.centre - finger / 2
         return {"above": (top + 0.9, top + 2.1), "below": (bottom - 0.9, bottom - 2.1)}
 
+    # the ring's bars above and below the pair lie as far from its outer lines
     def ring_top(self, spec):
         return self.lines(spec["finger"])["above"][1] + 1.4
+
+    def middle(self, spec):
+        return self.lines(spec["finger"])["below"][1] - 1.4
 
     def foot(self, spec):
         return self.ring_top(spec) + 1.5
@@ -202,7 +205,8 @@ def stage(layout, name, spec, frame, after=None):
     gate_lines = {first[1]: heights["below"][0], second[1]: heights["above"][0]}
     drain_lines = {first[0]: heights["above"][1], second[0]: heights["below"][1]}
     jog = RING + 1.0
-    start = jog + 1.0 + spec.get("margin", 0.0)
+    sources = sorted({device[2] for device in devices.values()})
+    start = jog + (1.0 if len(sources) > 1 else 1.6) + spec.get("margin", 0.0)
     row = Row(sheet, start, frame.centre - finger / 2, pattern, devices, finger, length)
     ring_top = frame.ring_top(spec)
 
@@ -217,18 +221,23 @@ def stage(layout, name, spec, frame, after=None):
 
     row.gates({first[1]: "below", second[1]: "above"}, gate)
     drain_starts = {net: min(xs) for net, xs in row.drain_stubs(drain_lines).items()}
-    sources = sorted({device[2] for device in devices.values()})
     source_lines = {net: row.bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
     row.across(source_lines)
-    risers = {net: row.right + 0.6 + n * 1.0 for n, net in enumerate(sources)}
-    right_edge = max(risers.values())
+    # a lone source net drops to its tail at the left end of the row, across both gate lines;
+    # split sources drop at the right end, beside their degeneration resistor
+    if len(sources) > 1:
+        risers = {net: row.right + 0.6 + n * 1.0 for n, net in enumerate(sources)}
+        right_edge = max(risers.values())
+    else:
+        risers = {sources[0]: row.left - 0.8}
+        right_edge = row.right
     if spec.get("degeneration"):
         resistor_width, resistor_length = spec["degeneration"]
         resistor_x = right_edge + 1.2 + resistor_width / 2
         right_edge = resistor_x + resistor_width / 2
     tile = right_edge + 1.2 + RING + spec.get("right", 0.0)
     if spec.get("loads"):
-        spots = load_spots(spec["loads"], right_edge + 0.8 if spec.get("loads_at") != "centre" else None, row.centre)
+        spots = load_spots(spec["loads"], right_edge + 0.6 if spec.get("loads_at") != "centre" else None, row.centre)
         tile = max(tile, spots["ends"][1] + 0.5 + RING)
 
     # input steps and lines, and a step at the right edge onto the next tile's heights
@@ -260,17 +269,18 @@ def stage(layout, name, spec, frame, after=None):
         sheet.via(1, 2, RING / 2, lines["vss"])
         sheet.via(1, 2, tile - RING / 2, lines["vss"])
         for net in tail_nets:
-            sheet.hline(2, tail.left, risers[net] + 0.5, lines[net], 1.0)
+            sheet.hline(2, min(tail.left, risers[net] - 0.5), max(tail.right, risers[net] + 0.5), lines[net], 1.0)
         rows.append(lines)
     sheet.hline(2, 0, tile, frame.nbias, 1.1)
 
-    # pair sources down to the tail drains, on metal4 past the lower drain line
-    below = heights["below"][1] - 0.8
+    # pair sources down to the tail drains, on metal4 past the lower drain line. The metal4 runs on
+    # as far past the upper drain line, so that both drain lines cross the tail alike.
+    below, above = heights["below"][1] - 0.8, heights["above"][1] + 0.8
     for net, y in source_lines.items():
         x = risers[net]
-        sheet.hline(2, row.left, x + 0.145, y, 0.3)
+        sheet.hline(2, min(row.left, x - 0.145), max(row.right, x + 0.145), y, 0.3)
         sheet.via(2, 4, x, y)
-        sheet.vline(4, x, below - 0.145, y + 0.145)
+        sheet.vline(4, x, below - 0.145, above)
         sheet.via(3, 4, x, below)
         lowest = min(lines[net] for lines in rows)
         sheet.vline(3, x, lowest - 0.3, below + 0.145, 0.6)
@@ -292,12 +302,12 @@ def stage(layout, name, spec, frame, after=None):
         sheet.via(2, 4, x, source_lines[net])
         sheet.vline(4, x, source_lines[net] - 0.145, ring_top + rise + 0.145)
 
+    # the two capacitors stand at opposite ends of the row, so that their top-plate bridges do not face
     if spec.get("neutralizers"):
-        x = row.left + spec["neutralizers"]
-        neutralizer(sheet, x, heights["above"], 1)
-        neutralizer(sheet, x, heights["below"], -1)
+        neutralizer(sheet, row.left + spec["neutralizers"], heights["above"], 1)
+        neutralizer(sheet, row.right - spec["neutralizers"] - 0.3, heights["below"], -1)
 
-    ring(sheet, 0, 0, tile, ring_top, [frame.middle])
+    ring(sheet, 0, 0, tile, ring_top, [frame.middle(spec)])
     sheet.hline(2, 0, tile, frame.vdd, 1.6)
     if spec.get("loads"):
         loads(sheet, spots, frame.foot(spec), spec["loads"], drain_lines, [first[0], second[0]], frame.vdd)
@@ -351,9 +361,11 @@ def loads(sheet, spots, bottom, spec, lines, order, vdd):
             sheet.via(1, 2, x, head)
             sheet.vline(2, x, foot - 0.145, vdd, min(width * 0.6, 0.6))
 
+    # the load on the upper line carries on up over its own resistor by the difference, so that
+    # both outputs carry the same metal
     def drop(x, net):
         sheet.via(1, 4, x, foot)
-        sheet.vline(4, x, lines[net] - 0.145, foot + 0.145)
+        sheet.vline(4, x, lines[net] - 0.145, foot + 0.145 + lines[net] - min(lines.values()))
         sheet.via(3, 4, x, lines[net], bare={3})
 
     def join(a, b, y, level):
@@ -454,7 +466,7 @@ def main():
     foot = output.ring_top + 1.5
     ends = []
     for n, line in enumerate(output.drains.values()):
-        middle = origins[1] + max(output.risers.values()) + 1.2 - (1 - n) * 5.0
+        middle = origins[1] + output.width - RING - 2.6 - (1 - n) * 5.0
         top.device("rsil", {"w": 4.0, "l": 27.5}, middle - 2.0, foot)
         top.via(1, 4, middle, foot - 0.2)
         top.vline(4, middle, line - 0.145, foot - 0.055)
