@@ -511,9 +511,6 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    if os.environ.get("LA_DEV"):
-        open("/tmp/ext/heights", "w").write(f"{outputs['above'][1]} {outputs['below'][1]}")
-        open("/tmp/ext/edges", "w").write(" ".join(str(o) for o in origins + [width]))
 
 
 main()
