@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the whole amplifier's PRBS7 eye, figures and picture in build/eye
-eye: setup
+eye: setup extract
 	mkdir -p build/eye
 	EYE_PLOT_DIR=$(CURDIR)/build/eye signoff sim $(CONFIG) eye --corner $(CORNER) --at vin_mvpp=$(VIN) --samples 0 \
 		| tee build/eye/figures.txt
@@ -27,24 +27,26 @@ signoff: extract
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# crossings of process, supply, temperature and passives, on the schematic, outside CI;
+# crossings of process, supply, temperature and passives, with the extracted core, outside CI.
+# the tails bench names schematic devices, and an operating point needs no parasitics.
 # a missed row is recorded in the table rather than stopping the run
-corners: setup
+corners: setup extract
 	mkdir -p build/corners
 	-signoff sim corners/locked.toml tails --schematic -j $(JOBS) --out build/corners/locked > build/corners/locked.txt 2>&1
-	-signoff sim corners/crossed.toml bias startup ac loop tails --schematic -j $(JOBS) --out build/corners/blocks > build/corners/blocks.txt 2>&1
-	-signoff sim corners/crossed.toml eye --schematic -j $(JOBS) --out build/corners/eye > build/corners/eye.txt 2>&1
+	-signoff sim corners/crossed.toml tails --schematic -j $(JOBS) --out build/corners/tails > build/corners/tails.txt 2>&1
+	-signoff sim corners/crossed.toml bias startup ac loop -j $(JOBS) --out build/corners/blocks > build/corners/blocks.txt 2>&1
+	-signoff sim corners/crossed.toml eye -j $(JOBS) --out build/corners/eye > build/corners/eye.txt 2>&1
 	$(MAKE) corners-table
 
 # twelve fixed-seed mismatch samples of the 5 mVpp eye at the slow corners, outside CI
-mismatch: setup
+mismatch: setup extract
 	mkdir -p build/mismatch
-	-signoff sim $(CONFIG) eye --schematic --corner ss_hot,ss_cold --at vin_mvpp=5 --at rate_gbps=1.25 \
+	-signoff sim $(CONFIG) eye --corner ss_hot,ss_cold --at vin_mvpp=5 --at rate_gbps=1.25 \
 		--samples 12 -j $(JOBS) --out build/mismatch/eye > build/mismatch/eye.txt 2>&1
 	$(MAKE) corners-table
 
 corners-table:
-	$(PYTHON) corners/table.py build/corners/locked.txt build/corners/blocks.txt build/corners/eye.txt \
+	$(PYTHON) corners/table.py build/corners/locked.txt build/corners/tails.txt build/corners/blocks.txt build/corners/eye.txt \
 		$(wildcard build/mismatch/eye)
 
 pattern:
