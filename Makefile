@@ -19,7 +19,7 @@ eye: setup extract
 
 test: pytest signoff
 
-pytest: setup
+pytest: setup extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract

@@ -11,15 +11,16 @@ xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 
 .subckt la_bias_core vdd vss nbias pg n1 d2
 
-* beta multiplier
-xm1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; density and length of the chain's input pairs
-xm2 d2 n1 source vss sg13_lv_nmos w=16u l=0.13u ng=8 ; four times m1
-xrs source vss vss rsil w=1u l=200u ; 1.4 kohm for 62.5 ua in m1 at tt, at the width of the stage loads
+* beta multiplier, eight reference currents wide: the current goes as the square of the
+* m1-m2 offset over the 90 mv across r_s, and 4 um devices gave the tails a 9 % sigma
+xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the chain's input pairs
+xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
+xrs source vss vss rsil w=1u l=23.8u ; 175 ohm for 0.5 ma in m1 at tt, at the width of the stage loads
 
 * pmos mirror
-xm3 n1 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 0.59 V source-gate at ss, -20 c
-xm4 d2 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3
-xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3
+xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 0.59 V source-gate at ss, -20 c
+xm4 d2 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; equal to m3
+xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 62.5 ua
 
 * tail reference
 xref nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=1 ; one tail finger
@@ -49,13 +50,13 @@ xcomp out vdd cap_cmim w=50u l=50u ; 3.8 pF dominant pole, 13 MHz crossover at t
 .subckt la_bias_buffer_core vdd vss pg n1 d2
 
 * beta multiplier
-xm1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; density and length of the pre-driver pair
-xm2 d2 n1 source vss sg13_lv_nmos w=16u l=0.13u ng=8 ; four times m1
-xrs source vss vss rppd w=1u l=4.7u ; 1.29 kohm, and the buffer's resistors are this one widened
+xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the pre-driver pair
+xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
+xrs source vss vss rppd w=8u l=4.7u ; 160 ohm, and the buffer's resistors are this one at other widths
 
 * pmos mirror
-xm3 n1 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; as in la_bias_core
-xm4 d2 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3
+xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; as in la_bias_core
+xm4 d2 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; equal to m3
 
 * start-up
 xpull sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ; as in la_bias_core
@@ -70,17 +71,17 @@ xkick pg sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * sets nbuf so that this finger carries the reference current.
 .subckt la_bias_replica vdd vss n1 nbuf drain
 
-* half circuit
-xdiode drain drain vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; equal to m3, whose gate it is compared with
-xpair drain gate tail vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ; output pair density, widened for its lower drain voltage
-xfinger tail nbuf vss vss sg13_lv_nmos w=20u l=0.5u ng=1 ; one tail finger
+* half circuit, four tail fingers wide for matching
+xdiode drain drain vdd vdd sg13_lv_pmos w=160u l=1u ng=32 ; half of m3, whose gate it is compared with
+xpair drain gate tail vss sg13_lv_nmos w=14.4u l=0.13u ng=4 ; output pair density, widened for its lower drain voltage
+xfinger tail nbuf vss vss sg13_lv_nmos w=80u l=0.5u ng=4 ; four tail fingers
 
 * pre-driver drop
-xdrop vdd gate vss rppd w=1u l=8u ; 2.15 kohm, about the pre-driver's drop at the sink's current
+xdrop vdd gate vss rppd w=4u l=8u ; 540 ohm, about the pre-driver's drop at the sink's current
 
 * the sink mirrors n1 rather than nbuf. fed from nbuf it would pull the pair's gate
 * down as nbuf rises, and the loop would latch with nbuf at vdd.
-xsink gate n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; copy of m1
+xsink gate n1 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; half of m1
 
 .ends la_bias_replica
 
