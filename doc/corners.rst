@@ -4,8 +4,8 @@ Corners beyond the locked set
 The locked corners pair slow MOS with high-resistance passives and fast MOS with
 low-resistance ones, at the supply and temperature that make each worst for speed. The
 specification's ranges allow other crossings too. Each block's shortest benches were run once
-at eight of them, on the schematic, and the tail nodes of the chain and the buffer were read at
-every locked corner and crossing.
+at eight of them, with la_core from its extraction as in every sign-off deck, and the tail
+nodes of the chain and the buffer were read at every locked corner and crossing.
 
 .. code-block:: none
 
@@ -18,17 +18,23 @@ corners of ``corners/crossed.toml``, which holds the specification's limits as r
 startup, la_core with la_lpf's ac and loop, and the whole amplifier's eye at 5 and 600 mVpp,
 which also covers la_buffer. The tails bench reads each tail node at the closed-loop
 operating point, the least margin of a stage tail's drain-source voltage over its saturation
-voltage, and a stage tail's current against sixteen reference fingers.
+voltage, and a stage tail's current against sixteen reference fingers. It names schematic
+devices, so it runs on the schematic; an operating point needs no parasitics.
 
 .. include:: corners_table.rst
 
 Every row holds at every crossing. The slow-MOS crossings with low-resistance passives are
 the hardest on headroom: the beta multiplier raises every tail there, the stage common mode
-falls while V_GS rises, and the stage tails sit up to 27 mV inside triode at -20 C. Their
-current then falls 14 % below the reference, which lowers the gain by about 1 dB but keeps the
-chain working. A replica bias that held the current exactly latched the chain at that
-crossing, so the tails were widened instead (see the failure notes).
+falls while V_GS rises, and the stage tails sit up to 24 mV inside triode at -20 C. Their
+current then falls 14 % below the reference, yet the gain there is 51.0 dB and the chain
+passes data at 5 and 600 mVpp. A replica bias that held the current exactly latched the
+chain at that crossing, so the tails were widened instead (see the failure notes). The
+lowest bandwidth of all is at a crossing, 1130 MHz with fast MOS and high-resistance
+passives at 1.08 V and 85 C, against 1166 MHz at ss_hot.
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
-limit at ss_cold, the corner with the smallest nominal swing.
+limit at ss_cold, the corner with the smallest nominal swing. With the beta multipliers
+eight reference currents wide and the buffer's replica four fingers wide, the lowest
+sample is 454 mVppd and the mean less three sigma 407 mVppd; with 4 um reference devices
+they were 423 and 341 mVppd.

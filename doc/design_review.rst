@@ -146,3 +146,93 @@ Second review
        resistor is the same rppd, with a replica loop that holds a tail finger at the
        tails' own drain voltage. Its gain now spans 2.11 to 2.87 dB (0.76 dB).
      - ac bench's buffer gain at every corner
+
+Review of the first cut
+-----------------------
+
+The built circuits, benches and failure notes of the first cut were reviewed again before
+the layout. Figures below are from the runs named in each row; "extracted" means the whole
+amplifier with la_core from its layout (the project's extraction, see the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Slow MOS with low-resistance rsil raises every tail 1.76 times, and the stage tails
+       fall towards triode at 1.08 V.
+     - moderate
+     - Confirmed at the crossings: the stage tails sat 35 to 57 mV inside triode. A replica
+       bias that held the tail current latched the chain there, so the tail fingers were
+       widened to 20 um. The least margin is now 39 mV at ss_cold and -24 mV at ss with bcs
+       passives and -20 C, where every row still holds.
+     - ``make corners`` (doc/corners.rst); failure notes
+   * - S2
+     - Each stage node carries about 94 fF at ss_hot, and the usual bandwidth levers are
+       small at a stage gain of 2.4.
+     - serious
+     - Node budget in the failure notes (113 fF by the .op count). Narrower loads, MIM
+       neutralization of 19 fF a side and capacitive degeneration of S1 give
+       1240 MHz at ss_hot on the schematic with estimated wire loads and 1166 MHz extracted,
+       with 0.23 dB of peaking at most. At ss_hot the DDJ at 1.25 Gb/s is 10.1 ps at 5 mVpp and 2.7 ps at
+       600 mVpp (11.1 and 2.5 ps in the first cut); at 2.5 Gb/s it is 21.7 and 10.0 ps
+       (21.8 and 5.0 ps), so only the loud 2.5 Gb/s eye paid for the neutralization.
+     - bandwidth row at every corner, extracted; ac bench at the crossings
+   * - S3
+     - signoff's extraction sets pre_layout = 0, which drops the gate fringe that the
+       schematic model carries, so an extracted bandwidth could pass while silicon would not.
+     - serious
+     - Confirmed: with pre_layout = 0 the stage poles at ss_hot rose from 3.1 GHz on the
+       schematic to 3.4 GHz extracted, so the extraction was lighter than the schematic. The
+       project's extraction keeps pre_layout = 1, and its stage poles are 2.68 GHz.
+     - ac bench at ss_hot on the schematic and on both extractions
+   * - S4
+     - Magic writes a device for every finger, which multiplies the cost of each transient.
+     - serious
+     - Confirmed: one eye took 74 s on the schematic and 457 s with Magic's 488 fingers.
+       ``layout/merge_fingers.py`` merges each device's fingers (100 s). It also keeps the
+       kit's gate fringe term, which the model divides by the finger count, at its schematic
+       value.
+     - ``make extract``; tests/test_merge_fingers.py; CI time in the closing note
+   * - S5
+     - The loop bench instantiated la_loop_gm, which is not defined once la_core comes from
+       its layout.
+     - moderate
+     - The macro's wiring is one subcircuit, telmar_limit_blocks, with the filter outputs
+       and the transconductor inputs as separate ports. The macro, the loop bench and the
+       offset bench all use it.
+     - loop and offset benches with the extracted core at every corner
+   * - S6
+     - S1 is not the repeated tile, and LVS compares sizes within 1 %.
+     - moderate
+     - S1 is drawn by the same code with its own parameters.
+     - lvs of la_core
+   * - S7
+     - A 10 mV input offset at 5 mVpp and ss_hot stopped the eye bench's filter search.
+     - moderate
+     - The operating point now carries the input's offset, each fixed-point step is bounded
+       by half the chain's limited output and the search never leaves that range. An offset
+       beyond the correction range reads as bit errors.
+     - tests/test_benches.py: 10 mV at 5 mVpp and ss_hot settles with no errors; 60 mV at
+       tt reads 63 errors
+   * - S8
+     - Shared bias references move every tail together under mismatch, and the swing at
+       ss_cold could fall under 400 mVppd.
+     - serious
+     - Confirmed: at ss_cold the mean less three sigma was 341 mVppd over twelve samples.
+       Both beta multipliers are now eight reference currents wide and the buffer's replica
+       four fingers wide. The swing at ss_cold now spans 454 to 550 mVppd, with a mean less
+       three sigma of 407 mVppd, and the duty stays within 48.6 to 51.3 % at both slow
+       corners.
+     - ``make mismatch`` (doc/corners.rst)
+   * - C1
+     - Crossings of process, supply, temperature and passives beyond the locked corners.
+     - moderate
+     - Every row holds at eight crossings on the schematic; the worst bandwidth there is
+       1130 MHz.
+     - ``make corners`` (doc/corners.rst)

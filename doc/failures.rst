@@ -227,8 +227,10 @@ Fix
    With all three the S3 to S4 node carries about 97 fF by the same count, and the eyes at
    ss_hot kept their DDJ: 11.1 and 9.9 ps at 5 mVpp and 1.25 Gb/s before and after, 2.5 and
    2.8 ps at 600 mVpp, 21.8 and 20.6 ps at 5 mVpp and 2.5 Gb/s, 5.0 and 6.9 ps at 600 mVpp
-   and 2.5 Gb/s. The tail fingers were widened afterwards (see below), which leaves 1114 MHz
-   and 48.8 dB at ss_hot.
+   and 2.5 Gb/s. The neutralizers later became MIM plates of 19 fF, and the tail fingers and
+   bias references were widened (see below). The schematic with estimated wire loads then
+   gave 1240 MHz at ss_hot; with la_core extracted the amplifier gives 1166 MHz and 48.9 dB
+   there, and the DDJ at 2.5 Gb/s and 600 mVpp rose from 5.0 to 10.0 ps.
 
 Stage tails at slow MOS with low-resistance rsil
 ------------------------------------------------
@@ -250,5 +252,47 @@ Fix
    the reference current needs a tail node of 0.08 V, and the chain latched with every
    second tail near 0.04 V. The mirror's loss of current had been holding that corner
    together, so the replica was dropped. The tail fingers are now 20 um wide at L = 1 um
-   instead of 10 um, which adds 26 to 40 mV of margin at every corner: 43 mV at ss_cold, and
-   -27 and -17 mV at the two bcs crossings, where every row is still met.
+   instead of 10 um, which adds 26 to 40 mV of margin at every corner: 39 mV at ss_cold, and
+   -24 and -15 mV at the two bcs crossings, where every row is still met.
+
+First drawing of la_core
+------------------------
+
+Symptom
+   The first layout cost a third of the core's bandwidth: 747 MHz at ss_hot on Magic's
+   extraction against 1102 MHz on the schematic without wire loads (core bench).
+
+Cause
+   Three terms, in order of size. Magic writes each finger as its own device, and the kit's
+   lv model divides its outer gate fringe by the finger count, so every finger carried the
+   fringe that the schematic's device carries once. The MOS neutralizers put a large merged
+   diffusion on each stage output, 20 square um and 185 um of perimeter against the
+   schematic's 6 and 38. The wiring was 19 fF on each of a2 to a5 and 25 fF on a1, where the
+   schematic had assumed 5 fF.
+
+Fix
+   MIM neutralizers, two-finger pair units with shared drains and Metal3 lines at minimum
+   width. The stage outputs now carry the schematic's junction and 15.5 fF of wiring, of
+   which about 7.5 fF lies inside the kit's transistor and MIM cells. The project's
+   extraction merges each device's fingers and keeps pre_layout = 1 (see the design
+   review, S3 and S4).
+
+Swing under mismatch at ss_cold
+-------------------------------
+
+Symptom
+   Over twelve fixed-seed samples of the 5 mVpp eye at ss_cold the swing ranged from 423 to
+   591 mVppd with a sigma of 54 mVppd, so its mean less three sigma was 341 mVppd against
+   the 400 mVppd limit (``make mismatch``).
+
+Cause
+   The buffer's tails all follow one reference, and that reference's current goes as the
+   square of the offset between the beta multiplier's M1 and M2 over the 90 mV across R_S.
+   With M1 at 4 um by 0.13 um that offset has a sigma near 6 mV. Over 48 samples of the
+   bias bench at ss_cold the buffer's tail current had a sigma of 10.4 %.
+
+Fix
+   Both beta multipliers are eight reference currents wide (M1 32 um, M2 128 um, R_S an
+   eighth, the PMOS mirrors eight times), and the buffer's replica is four tail fingers
+   wide. The bias draws 2.3 mA more. Over the same 48 samples the sigma fell to 5.3 %; an
+   eightfold core alone gave 6.0 %, so the rest comes from elsewhere in the loop.
