@@ -50,6 +50,27 @@ def check_waveform(time, voltage):
     return time, voltage
 
 
+def check_bits(bits, unit_interval):
+    """The sent bits as integers, after checking them and the unit interval."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("sent bits must be a non-empty sequence of 0 and 1")
+    if not unit_interval > 0:
+        raise MeasurementError(f"unit interval must be positive, got {unit_interval}")
+    return bits.astype(int)
+
+
+def window_stop(time, start, length):
+    """End (s) of a window of length (s) from start, which must lie inside the waveform."""
+    stop = start + length
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start:.4g} s to {stop:.4g} s is not inside the waveform "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
+        )
+    return stop
+
+
 def crossings(time, voltage):
     """Times (s) of the zero crossings by linear interpolation, and whether each one rises."""
     time, voltage = check_waveform(time, voltage)
@@ -67,22 +88,12 @@ def measure(time, voltage, bits, unit_interval, start, bit_count=127, bit_start=
     bits are the sent bits, bit 0 starting at bit_start (s) at the source, repeated when periodic.
     """
     time, voltage = check_waveform(time, voltage)
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or len(bits) == 0 or not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("sent bits must be a non-empty sequence of 0 and 1")
-    bits = bits.astype(int)
-    if not unit_interval > 0:
-        raise MeasurementError(f"unit interval must be positive, got {unit_interval}")
+    bits = check_bits(bits, unit_interval)
     if bit_count < MIN_BITS:
         raise MeasurementError(f"window of {bit_count} bits is shorter than {MIN_BITS}")
     if not periodic and len(bits) < bit_count:
         raise MeasurementError(f"{len(bits)} sent bits cannot cover a window of {bit_count}")
-    stop = start + bit_count * unit_interval
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(
-            f"window {start:.4g} s to {stop:.4g} s is not inside the waveform "
-            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
-        )
+    stop = window_stop(time, start, bit_count * unit_interval)
 
     # crossings in the window, in unit intervals from its start
     all_times, all_rising = crossings(time, voltage)
@@ -151,21 +162,12 @@ def stuck_bit_errors(time, voltage, bits, unit_interval, start, bit_count=127):
     other level.
     """
     time, voltage = check_waveform(time, voltage)
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or len(bits) == 0 or not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("sent bits must be a non-empty sequence of 0 and 1")
-    if not unit_interval > 0:
-        raise MeasurementError(f"unit interval must be positive, got {unit_interval}")
-    stop = start + bit_count * unit_interval
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError(
-            f"window {start:.4g} s to {stop:.4g} s is not inside the waveform "
-            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
-        )
+    bits = check_bits(bits, unit_interval)
+    window_stop(time, start, bit_count * unit_interval)
     samples = np.interp(start + (np.arange(bit_count) + 0.5) * unit_interval, time, voltage)
     received = (samples > 0).astype(int)
     lags = (np.arange(len(bits))[:, None] + np.arange(bit_count)[None, :]) % len(bits)
-    return int(np.count_nonzero(bits.astype(int)[lags] != received[None, :], axis=1).min())
+    return int(np.count_nonzero(bits[lags] != received[None, :], axis=1).min())
 
 
 def _correlate(long, short):
