@@ -61,7 +61,7 @@ picture: layout
 
 # the netlist that every deck simulates: Magic's extraction with each device's fingers merged
 extract: layout
-	signoff extract signoff/la_core.toml la_core
+	signoff extract -D merged= signoff/la_core.toml la_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/la_core.spice build/extracted/la_core_merged.spice
 
 clean:
