@@ -193,9 +193,10 @@ def main():
     try:
         figures = eye.measure(time, differential, bits[:127], unit_interval, start).figures()
     except MeasurementError:
-        # a filter at the end of its range has settled on a stuck output, whose own level
-        # is then an equilibrium too: the offset is beyond the correction range
-        if not (beyond_range or abs(vg) > 0.9 * limit):
+        # a chain output stuck at one level through the window is an equilibrium of the filter
+        # only where the whole correction range cannot flip it: the offset is beyond the range
+        settled = chain[time >= start]
+        if not (beyond_range or np.all(settled > 0) or np.all(settled < 0)):
             raise
         figures = {
             "bit_errors": eye.stuck_bit_errors(time, differential, bits[:127], unit_interval, start),
