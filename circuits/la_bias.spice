@@ -11,8 +11,8 @@ xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 
 .subckt la_bias_core vdd vss nbias pg n1 d2
 
-* beta multiplier, eight reference currents wide: the current goes as the square of the
-* m1-m2 offset over the 90 mv across r_s, and 4 um devices gave the tails a 9 % sigma
+* beta multiplier, eight reference currents wide: the current moves by twice the m1-m2
+* offset over the 90 mv across r_s, and 4 um devices gave the tails a sigma near 10 %
 xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the chain's input pairs
 xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
 xrs source vss vss rsil w=1u l=23.8u ; 175 ohm for 0.5 ma in m1 at tt, at the width of the stage loads

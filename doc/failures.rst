@@ -286,8 +286,8 @@ Symptom
    the 400 mVppd limit (``make mismatch``).
 
 Cause
-   The buffer's tails all follow one reference, and that reference's current goes as the
-   square of the offset between the beta multiplier's M1 and M2 over the 90 mV across R_S.
+   The buffer's tails all follow one reference, and that reference's current moves by twice
+   the offset between the beta multiplier's M1 and M2 over the 90 mV across R_S.
    With M1 at 4 um by 0.13 um that offset has a sigma near 6 mV. Over 48 samples of the
    bias bench at ss_cold the buffer's tail current had a sigma of 10.4 %.
 
