@@ -6,7 +6,7 @@ CORNER ?= tt
 VIN ?= 5
 JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract clean
+.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,10 +19,10 @@ eye: setup extract
 
 test: pytest signoff
 
-pytest: setup extract
+pytest: setup extract model
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract model
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -63,6 +63,13 @@ picture: layout
 extract: layout
 	signoff extract -D merged= signoff/la_core.toml la_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/la_core.spice build/extracted/la_core_merged.spice
+
+# the verilog-a model, compiled for ngspice
+model: build/model/telmar_limit.osdi
+
+build/model/telmar_limit.osdi: model/telmar_limit.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

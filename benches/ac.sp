@@ -21,6 +21,8 @@ cln outn 0 0.3p
 + v(xdut.xblocks.xcore.a3p) v(xdut.xblocks.xcore.a3n) v(xdut.xblocks.xcore.a4p) v(xdut.xblocks.xcore.a4n)
 + v(xdut.xblocks.xcore.a5p) v(xdut.xblocks.xcore.a5n) v(xdut.xblocks.sp) v(xdut.xblocks.sn)
 
+* the filter legs' inner nodes lose their pivot at some frequencies at ff_cold
+.options pivrel=0.1
 .control
 op
 ac dec 40 1e5 2e10
