@@ -33,6 +33,7 @@ def run_ngspice(deck, folder):
     )
     if result.returncode != 0:
         pytest.fail(f"ngspice failed on {deck.name}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    (Path(folder) / f"{Path(deck).stem}.log").write_text(result.stdout + result.stderr)
     return folder
 
 
