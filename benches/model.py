@@ -329,18 +329,23 @@ def model_response(setup, values):
     }
 
 
-def prbs_driver(folder, name, bits, unit_interval, emf, common, lead=0.0):
-    """Both sides of a differential NRZ EMF, emf peak to peak after a lead at zero, read from a file.
+def nrz_driver(folder, name, levels, unit_interval, common, lead):
+    """Both sides of a differential NRZ EMF of the given level (V) in each bit, after a lead at zero.
 
     ngspice searches a PWL source's points from the first at every time step, which makes a
     PRBS15 run several times slower, so the points go to an XSPICE filesource instead.
     """
-    times, levels = pwl.points(bits, unit_interval, EDGE_UI * unit_interval, emf / 4, -emf / 4, start=lead)
-    if lead > 0:
-        times = np.concatenate([[0.0], times])
-        levels = np.concatenate([[0.0], levels])
+    levels = np.asarray(levels, dtype=float)
+    edge = EDGE_UI * unit_interval
+    times, values = [0.0, lead, lead + edge], [0.0, 0.0, levels[0]]
+    for index in np.flatnonzero(levels[1:] != levels[:-1]) + 1:
+        boundary = lead + index * unit_interval
+        times += [boundary, boundary + edge]
+        values += [levels[index - 1], levels[index]]
+    times.append(lead + len(levels) * unit_interval)
+    values.append(levels[-1])
     path = folder / f"{name}_drive.txt"
-    path.write_text("".join(f"{time:.9e} {level:.6g} {-level:.6g}\n" for time, level in zip(times, levels)))
+    path.write_text("".join(f"{time:.9e} {value / 2:.6g} {-value / 2:.6g}\n" for time, value in zip(times, values)))
     return "\n".join([
         f"vcm cm 0 {common:.6g}",
         "adrive [%vd(dp cm) %vd(dn cm)] drive",
@@ -351,24 +356,40 @@ def prbs_driver(folder, name, bits, unit_interval, emf, common, lead=0.0):
     ])
 
 
-def model_eye(setup, values, share, vin, rate=RATE, name="model_eye"):
-    """PRBS15 eye of the model at vin (V peak to peak at the pins), after SETTLE_BITS."""
-    unit_interval = 1 / rate
-    period = prbs.prbs15()
-    bits = period[np.arange(SETTLE_BITS + len(period)) % len(period)]
+def model_transient(setup, values, levels, unit_interval, name, at_rest=False):
+    """The model's differential output (time, V) under an NRZ EMF, levels in V a bit.
+
+    at_rest starts every inner node at zero in place of the operating point, so that the
+    filter holds no correction.
+    """
     lead = EDGE_UI * unit_interval
-    stop = lead + (len(bits) + 1) * unit_interval
-    driver = prbs_driver(setup["folder"], name, bits, unit_interval, vin / share, setup["vdd"] - 0.2, lead)
+    driver = nrz_driver(setup["folder"], name, levels, unit_interval, setup["vdd"] - 0.2, lead)
+    stop = lead + (len(levels) + 1) * unit_interval
     step = unit_interval / 10
     run_model(setup, values, name, "\n".join([
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}{' uic' if at_rest else ''}",
         "set filetype=binary",
         f"write {name}.raw v(outp) v(outn)",
     ]), driver=driver, options="reltol=1e-4")
     plot = rawfile.read(setup["folder"] / f"{name}.raw")[-1]
-    start = lead + SETTLE_BITS * unit_interval
-    return eye.measure(plot.scale.real, differential(plot, ("outp", "outn")).real, bits[SETTLE_BITS:],
-                       unit_interval, start, bit_count=len(period), bit_start=start)
+    return plot.scale.real, differential(plot, ("outp", "outn")).real, lead
+
+
+def model_eye(setup, values, share, vin, period, rate=RATE, settle_bits=SETTLE_BITS, measured_bits=None,
+              name="model_eye"):
+    """Eye of the model at vin (V peak to peak at the pins) under a repeated pattern, after settle_bits.
+
+    Returns the eye and the waveform (time, V) with the window's start.
+    """
+    unit_interval = 1 / rate
+    measured_bits = measured_bits or len(period)
+    bits = period[np.arange(settle_bits + measured_bits) % len(period)]
+    emf = vin / share
+    time, output, lead = model_transient(setup, values, np.where(bits != 0, emf / 2, -emf / 2), unit_interval, name)
+    start = lead + settle_bits * unit_interval
+    result = eye.measure(time, output, np.roll(period, -(settle_bits % len(period))), unit_interval, start,
+                         bit_count=measured_bits, bit_start=start)
+    return result, (time, output, start)
 
 
 def model_onset(setup, values, share):
@@ -409,7 +430,7 @@ def main():
         "model_f_low_khz": model["f_low_hz"] / 1e3,
         "model_onset_mvpp": model_onset(setup, values, model["share"]),
     }
-    prbs15 = model_eye(setup, values, model["share"], DDJ_VIN)
+    prbs15, _ = model_eye(setup, values, model["share"], DDJ_VIN, prbs.prbs15())
     figures.update({
         "ddj_ps": prbs15.ddj_ps,
         "model_bit_errors": prbs15.bit_errors,
