@@ -15,12 +15,12 @@ xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 * offset over the 90 mv across r_s, and 4 um devices gave the tails a sigma near 10 %
 xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the chain's input pairs
 xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
-xrs source vss vss rsil w=1u l=23.8u ; 175 ohm for 0.5 ma in m1 at tt, at the width of the stage loads
+xrs source vss vss rsil w=1u l=24.6u ; 178 ohm, 0.48 ma in m1 at tt, at the width of the stage loads; 0.5 ma put the gain at ff, -20 c over 52 db
 
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 0.59 V source-gate at ss, -20 c
 xm4 d2 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; equal to m3
-xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 62.5 ua
+xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 61 ua at tt
 
 * tail reference
 xref nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=1 ; one tail finger
@@ -35,14 +35,14 @@ xkick pg sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 0.19 mA or more into the
 * the amplifier holds d2 at n1, so m2 sees the drain voltage of m1 and its
 * dibl no longer follows the supply
 .subckt la_bias_amp vdd vss inp inn out nbias
-xtail tail nbias vss vss sg13_lv_nmos w=1.25u l=1u ng=1 ; about 5 uA at tt
-xinp mirror inp tail vss sg13_lv_nmos w=4u l=1u ng=1 ; weak inversion leaves the tail 0.27 V
+xtail tail nbias vss vss sg13_lv_nmos w=1.25u l=1u ng=1 ; about 1.8 uA at tt
+xinp mirror inp tail vss sg13_lv_nmos w=4u l=1u ng=1 ; weak inversion leaves the tail 0.31 V
 xinn out inn tail vss sg13_lv_nmos w=4u l=1u ng=1 ; equal to xinp
 xdiode mirror mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 ; long for gain
 xload out mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1 ; equal to xdiode
 
 * returned to vdd, so supply steps leave the mirror gate drive alone
-xcomp out vdd cap_cmim w=50u l=50u ; 3.8 pF dominant pole, 13 MHz crossover at tt
+xcomp out vdd cap_cmim w=50u l=50u ; 3.8 pF dominant pole, 2.8 MHz crossover at tt
 .ends la_bias_amp
 
 * the buffer's load is its own resistor in parallel with the fixed 100 ohm at the pins,

@@ -296,3 +296,40 @@ Fix
    eighth, the PMOS mirrors eight times), and the buffer's replica is four tail fingers
    wide. The bias draws 2.3 mA more. Over the same 48 samples the sigma fell to 5.3 %; an
    eightfold core alone gave 6.0 %, so the rest comes from elsewhere in the loop.
+
+Highest gain at ff_cold
+-----------------------
+
+Symptom
+   The gain was 52.91 dB at ff_cold against the 52 dB of the gain_highest stretch row, and
+   48.93 dB at ss_hot, a spread of 3.98 dB (ac bench).
+
+Cause
+   ff_cold is the cold corner at the high supply, and process adds little. The ac bench's
+   deck was run at tt with one condition moved at a time, on the design as fixed below.
+
+   ==========================  =========  =========
+   Condition moved from tt     Low end    High end
+   ==========================  =========  =========
+   temperature, -20 and 85 C   +1.28 dB   -2.00 dB
+   supply, 1.08 and 1.32 V     -0.84 dB   +0.68 dB
+   MOS, ss and ff              +0.69 dB   +0.26 dB
+   passives, wcs and bcs       +0.02 dB   -0.09 dB
+   ==========================  =========  =========
+
+   Over temperature a pair's gm R_D moves by less than 2 %, but its Early voltage falls
+   from 1.69 to 1.23 V between -20 and 85 C, and r_o from 6.5 to 4.5 times R_D. Over the
+   supply the stage tails' drains move from 0.24 to 0.43 V while the reference finger sits
+   at its own gate voltage, and the tails carry 0.97 to 1.06 times M1's current. The beta
+   multiplier sees neither effect. An R_S with a lower temperature coefficient than the
+   loads would lose the rsil tracking over process, and holding the reference at the tails'
+   drain voltage needs the replica that latched the chain (see Stage tails at slow MOS with
+   low-resistance rsil). A tail reference mirror 5 % smaller moved every corner alike and
+   left the spread at 3.98 dB.
+
+Fix
+   R_S is 1 um by 24.6 um instead of 23.8 um (178 ohm rather than 172 ohm at tt), which
+   takes 4.4 % off every tail. A first try at 24.2 um, sized from gm alone, gave 52.32 dB,
+   because the pairs' r_o rises as their current falls. The gain is now 49.61 dB at tt,
+   51.74 dB at ff_cold and 47.78 dB at ss_hot, and the bandwidth 1155 MHz at ss_hot. The
+   onset at ff_hot rose from 3.00 to 3.45 mVpp.
