@@ -6,7 +6,7 @@ CORNER ?= tt
 VIN ?= 5
 JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model clean
+.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model model-records datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -70,6 +70,13 @@ model: build/model/telmar_limit.osdi
 build/model/telmar_limit.osdi: model/telmar_limit.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the model's records too long for CI, at every corner
+model-records: setup extract model
+	mkdir -p build/records
+	-RECORD_DIR=$(CURDIR)/build/records/waves signoff sim model/records.toml model_duty model_recovery model_eyes \
+		-j $(JOBS) --out build/records/run > build/records/records.txt 2>&1
+	$(PYTHON) model/table.py build/records/records.txt
 
 clean:
 	rm -rf build
