@@ -15,7 +15,7 @@ xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 * offset over the 90 mv across r_s, and 4 um devices gave the tails a sigma near 10 %
 xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the chain's input pairs
 xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
-xrs source vss vss rsil w=1u l=24.6u ; 178 ohm, 0.48 ma in m1 at tt, at the width of the stage loads; 0.5 ma put the gain at ff, -20 c over 52 db
+xrs source vss vss rsil w=1u l=25.3u ; 183 ohm, 0.47 ma in m1 at tt, at the width of the stage loads; 0.5 ma put the gain at ff, -20 c over 52 db
 
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 0.59 V source-gate at ss, -20 c

@@ -1,7 +1,9 @@
 .subckt la_input_stage vdd vss inp inn outp outn nbias
-* input pair, 1 ma at a third of the unit density: 96 um x 0.13 um devices for offset, cheap on the 25 ohm input
-xm1 outn inp sourcep vss sg13_lv_nmos w=96u l=0.13u ng=16
-xm2 outp inn sourcen vss sg13_lv_nmos w=96u l=0.13u ng=16
+* input pair, 1 ma. twice the minimum length, because the kit draws each device's length error
+* once whatever its width: at 0.13 um that alone gave 1.9 mv of offset sigma a device. 128 um
+* wide, so that s1's gain holds s2's share of the input offset down.
+xm1 outn inp sourcep vss sg13_lv_nmos w=128u l=0.26u ng=16
+xm2 outp inn sourcen vss sg13_lv_nmos w=128u l=0.26u ng=16
 
 * loads, as in la_stage of 4 units
 xrp vdd outp vss rsil w=1u l=77.5u

@@ -410,7 +410,7 @@ OUTPUT_PAIR = {
 }
 
 INPUT_STAGE = {
-    "finger": 6.0, "length": 0.13, "pattern": "ABBA" * 4,
+    "finger": 8.0, "length": 0.26, "pattern": "ABBA" * 4,
     "devices": {"A": ("outp", "inn", "sourcen"), "B": ("outn", "inp", "sourcep")},
     "tail": (["ABBA", "BAAB"], {"A": ("sourcen", "nbias", "vss"), "B": ("sourcep", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
