@@ -332,4 +332,5 @@ Fix
    takes 4.4 % off every tail. A first try at 24.2 um, sized from gm alone, gave 52.32 dB,
    because the pairs' r_o rises as their current falls. The gain is now 49.61 dB at tt,
    51.74 dB at ff_cold and 47.78 dB at ss_hot, and the bandwidth 1155 MHz at ss_hot. The
-   onset at ff_hot rose from 3.00 to 3.45 mVpp.
+   onset at ff_hot rose from 3.00 to 3.45 mVpp. The stage tails gained 14 to 16 mV of
+   margin at the two crossings of slow MOS with low-resistance passives.

@@ -23,8 +23,9 @@ Limiting Amplifier* (Chinese Journal of Semiconductors, vol. 28, no. 2, 2007).
 
 ## Results
 
-The figures come from `signoff run signoff/telmar_limit.toml` (the second half of `make
-test`) on the design as committed, except where a row names another run. In every deck of
+The figures come from the spec check of `signoff run signoff/telmar_limit.toml` (the second
+half of `make test`) on the design as committed, as the fault check (`--only faults`) ran it
+on the design without the fault, except where a row names another run. In every deck of
 that configuration la_core is simulated from its layout, through the project's extraction
 described below. la_bias, la_lpf and la_buffer are schematics, with estimated wire loads
 between the blocks; signoff labels the figures "schematic" for that reason. The worst
@@ -33,24 +34,24 @@ and 85 C).
 
 | Figure | Limit | tt | Worst, where | Bench |
 |---|---|---|---|---|
-| Gain, pins to pins at 100 MHz | 46 dB or more | 50.80 dB | 48.93 dB, ss_hot | ac |
-| Gain spread over the corners | 6 dB or less | | 3.98 dB | ac |
-| -3 dB bandwidth | 900 MHz or more | 1342 MHz | 1166 MHz, ss_hot | ac |
-| Stage gain and pole, S1 | | 8.81 dB, 3.82 GHz | | ac |
-| Stage gain and pole, S2 to S6 | | 7.91 to 7.93 dB, 2.37 to 3.42 GHz | | ac |
-| Buffer gain and pole | | 2.36 dB, 3.10 GHz | | ac |
-| Limiting onset | 4 mVpp or less | 2.17 mVpp | 3.00 mVpp, ff_hot | onset |
+| Gain, pins to pins at 100 MHz | 46 dB or more | 49.61 dB | 47.78 dB, ss_hot | ac |
+| Gain spread over the corners | 6 dB or less | | 3.97 dB | ac |
+| -3 dB bandwidth | 900 MHz or more | 1334 MHz | 1155 MHz, ss_hot | ac |
+| Stage gain and pole, S1 | | 8.66 dB, 3.77 GHz | | ac |
+| Stage gain and pole, S2 to S6 | | 7.71 to 7.72 dB, 2.36 to 3.40 GHz | | ac |
+| Buffer gain and pole | | 2.37 dB, 3.11 GHz | | ac |
+| Limiting onset | 4 mVpp or less | 2.48 mVpp | 3.45 mVpp, ff_hot | onset |
 | Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 | eye |
-| Duty cycle at 5, 50 and 600 mVpp | 45 to 55 % | 49.7, 49.5, 49.9 % | 49.4 %, ff_cold at 50 mVpp | eye |
-| Duty cycle, 12 mismatch samples at 5 and 600 mVpp | 45 to 55 % | 49.2 to 50.5 % | | eye |
-| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 586 mVppd | 510 mVppd, ss_cold at 50 mVpp | eye |
-| Power while passing data | 32 mW or less | 26.8 mW | | eye |
-| Offset-loop lower cutoff | 300 kHz or less | 95.6 kHz | 194 kHz, ff_cold | loop |
-| Offset-loop phase margin | 60 degrees or more | 81.1 deg | 73.3 deg, ff_cold | loop |
-| Bias start-up | 10 us or less | 2.60 us | 4.61 us, ss_cold | startup |
+| Duty cycle at 5, 50 and 600 mVpp | 45 to 55 % | 49.8, 49.5, 49.9 % | 49.4 %, ff_cold at 50 mVpp | eye |
+| Duty cycle, 12 mismatch samples at 5 and 600 mVpp | 45 to 55 % | 49.2 to 50.6 % | | eye |
+| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 585 mVppd | 510 mVppd, ss_cold at 50 mVpp | eye |
+| Power while passing data | 32 mW or less | 26.5 mW | | eye |
+| Offset-loop lower cutoff | 300 kHz or less | 81.2 kHz | 167 kHz, ff_cold | loop |
+| Offset-loop phase margin | 60 degrees or more | 82.7 deg | 76.0 deg, ff_cold | loop |
+| Bias start-up | 10 us or less | 2.61 us | 4.61 us, ss_cold | startup |
 | Raw input offset, sigma of 12 samples | 2.5 mV (the project's own stretch row) | 3.80 mV (missed) | | offset |
 | Open eye at 2.5 Gb/s, 5 and 600 mVpp | no bit errors (stretch) | 0 | | eye |
-| Highest gain over the corners | 52 dB or less (stretch) | | 52.91 dB, ff_cold (missed) | ac |
+| Highest gain over the corners | 52 dB or less (stretch) | | 51.74 dB, ff_cold | ac |
 
 The gain and bandwidth at each corner, from the same run with the extracted core and from
 `signoff sim signoff/telmar_limit.toml ac --schematic` with la_core's schematic (which
@@ -58,17 +59,21 @@ carries no wire loads of its own since the layout replaced them):
 
 | Corner | Gain, extracted | Bandwidth, extracted | Gain, schematic | Bandwidth, schematic |
 |---|---|---|---|---|
-| tt | 50.80 dB | 1342 MHz | 50.80 dB | 1483 MHz |
-| ss_hot | 48.93 dB | 1166 MHz | 48.94 dB | 1311 MHz |
-| ss_cold | 51.57 dB | 1391 MHz | 51.58 dB | 1536 MHz |
-| ff_cold | 52.91 dB | 1502 MHz | 52.91 dB | 1632 MHz |
-| ff_hot | 49.23 dB | 1283 MHz | 49.23 dB | 1419 MHz |
+| tt | 49.61 dB | 1334 MHz | 49.62 dB | 1474 MHz |
+| ss_hot | 47.78 dB | 1155 MHz | 47.78 dB | 1300 MHz |
+| ss_cold | 50.35 dB | 1380 MHz | 50.35 dB | 1525 MHz |
+| ff_cold | 51.74 dB | 1496 MHz | 51.75 dB | 1627 MHz |
+| ff_hot | 48.10 dB | 1276 MHz | 48.11 dB | 1413 MHz |
 
 Crossings of process, supply, temperature and passives beyond the locked corners, and
 mismatch samples at the slow corners, are recorded in `doc/corners.rst`.
 
-The Verilog-A model and its rows, the two planted circuit faults, the loss-of-signal
-detector and the datasheet are not built yet; `signoff/pending` lists them.
+A planted fault, `tests/faults/rs_in_rppd.patch`, draws the core beta multiplier's R_S in
+rppd of the same resistance at tt. The gain row must fail, and it does at the cold corners
+(44.4 dB at ff_cold, 45.8 dB at ss_cold).
+
+The Verilog-A model and its rows, the planted fault in the filter capacitor, the
+loss-of-signal detector and the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Layout
 
@@ -97,7 +102,7 @@ device of its own; the script merges the fingers of each device into one instanc
 summed width, the finger count and each net's summed junction, and keeps every wiring
 capacitor. It also sets pre_layout = 1 on every device, so that each device carries the same
 gate terms as in the schematic. Both choices change the bandwidth, as the whole amplifier's
-ac bench at ss_hot shows:
+ac bench at ss_hot showed with the bias before R_S was lengthened (see the failure notes):
 
 | la_core netlist | Bandwidth at ss_hot | Stage pole, S3 | One eye at tt |
 |---|---|---|---|
