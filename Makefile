@@ -6,7 +6,7 @@ CORNER ?= tt
 VIN ?= 5
 JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model model-records datasheet clean
+.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model model-records plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,8 @@ pytest: setup extract model
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract model
+	mkdir -p build/signoff
+	git describe --always --dirty > build/signoff/commit 2>/dev/null || echo "outside git" > build/signoff/commit
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -77,6 +79,13 @@ model-records: setup extract model
 	-RECORD_DIR=$(CURDIR)/build/records/waves signoff sim model/records.toml model_duty model_recovery model_eyes \
 		-j $(JOBS) --out build/records/run > build/records/records.txt 2>&1
 	$(PYTHON) model/table.py build/records/records.txt
+
+# the datasheet's plots and results table, from the last `make signoff` and `make model-records`
+plots:
+	$(PYTHON) doc/plots.py build/signoff/telmar_limit build/records/records.txt
+
+results:
+	$(PYTHON) doc/results.py build/signoff
 
 clean:
 	rm -rf build

@@ -334,3 +334,74 @@ Fix
    51.74 dB at ff_cold and 47.78 dB at ss_hot, and the bandwidth 1155 MHz at ss_hot. The
    onset at ff_hot rose from 3.00 to 3.45 mVpp. The stage tails gained 14 to 16 mV of
    margin at the two crossings of slow MOS with low-resistance passives.
+
+Raw offset of S1
+----------------
+
+Symptom
+   The raw input offset had a sigma of 3.80 mV over the offset bench's 12 samples at tt
+   (3.62 mV over 100 samples on the schematic), against the 2.5 mV of the project's own
+   stretch row. The budget had expected 1.56 mV from S1's pair.
+
+Cause
+   The kit draws a 2 nm length error once for each device, whatever its width. At 0.13 um
+   it moves S1's current by 2.9 %, 1.90 mV of input offset a device, against 1.10 mV from
+   the 3.9 mV um threshold term on which the budget rested. S1's pair gave 79 % of the
+   variance and S2 17 %, from runs with mismatch on one group of devices at a time
+   (runs/raw_offset/analysis.md). A wider pair at 0.13 um barely helps: 192 um gave 2.90 mV.
+
+Fix
+   S1's pair is 128 um by 0.26 um (96 um by 0.13 um before). The raw offset is 2.28 mV over
+   the 12 samples with la_core extracted. S1's pair no longer runs at the beta multiplier's
+   length, so its gain follows the bias less well: the gain rose to 52.68 dB at ff_cold and
+   the spread to 4.87 dB, and R_S went from 24.6 to 25.3 um to bring ff_cold back to
+   51.71 dB. The bandwidth at ss_hot fell from 1155 to 1103 MHz.
+
+One-pole fit of the model's stages
+----------------------------------
+
+Symptom
+   With each stage's pole fitted to its magnitude from 100 MHz to 2 GHz, the model's
+   bandwidth was 15.3 % below the transistors' at ss_hot and 21.0 % above at ff_cold.
+
+Cause
+   The stages are not one-pole. S1's degeneration zero flattens it, the buffer peaks by up to
+   0.8 dB, and the neutralized stages roll off faster than one pole above about 2 GHz. At
+   ff_cold the chain's ac solution also jumped by 20 dB at 1 GHz, because the filter legs'
+   inner nodes lost their pivot, and the fit of S6 followed the jump.
+
+Fix
+   The fit runs from 100 MHz to the bit rate, the band that carries the data, and the
+   model's chain deck and the ac bench set pivrel = 0.1. The error was then 9.4 % at
+   ff_cold and 6.2 % at ss_hot before the change of S1.
+
+PRBS15 run time of the model
+----------------------------
+
+Symptom
+   One PRBS15 eye of the model took 90 to 100 s, most of the model bench's time.
+
+Cause
+   ngspice searches a PWL source's breakpoints from the first at every time step, and the
+   source had 33,000 of them.
+
+Fix
+   The drive is read by an XSPICE filesource, and the run uses the trapezoidal method with a
+   step of a tenth of the unit interval. It takes about 30 s, and its DDJ agrees with a run
+   at a twentieth of the unit interval with gear within 0.1 ps.
+
+Recovery run of the model
+-------------------------
+
+Symptom
+   With 11.4 mV of input offset, a step from 600 to 5 mVpp after 16 us of loud input gave no
+   bit errors, although the output should stick until the filter has moved.
+
+Cause
+   The run started from the operating point, where the loop has cancelled the offset in full.
+   In loud operation the output's average barely moves, so the filter decays only with its own
+   274 us time constant and still held the correction at the step.
+
+Fix
+   The recovery run starts every node of the model at zero (uic), so the filter holds no
+   correction, the worst case after a long loud input.

@@ -23,76 +23,43 @@ Limiting Amplifier* (Chinese Journal of Semiconductors, vol. 28, no. 2, 2007).
 
 ## Results
 
-The figures come from the spec check of `signoff run signoff/telmar_limit.toml` (the second
-half of `make test`) on the design as committed, as the fault check (`--only faults`) ran it
-on the design without the fault, except where a row names another run. In every deck of
-that configuration la_core is simulated from its layout, through the project's extraction
-described below. la_bias, la_lpf and la_buffer are schematics, with estimated wire loads
-between the blocks; signoff labels the figures "schematic" for that reason. The worst
-figure is over the five corners of the locked limits (tt; ss and ff at 1.08 and 1.32 V, -20
-and 85 C).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, worst
+figure, corner and source, the model against the transistors, the noise estimate, the plots
+and what changed from the published design. The figures below come from the same `make
+signoff` run, in which la_core is simulated from its extracted layout and la_bias, la_lpf and
+la_buffer are schematics; the worst is over the five corners of the locked limits.
 
-| Figure | Limit | tt | Worst, where | Bench |
-|---|---|---|---|---|
-| Gain, pins to pins at 100 MHz | 46 dB or more | 49.61 dB | 47.78 dB, ss_hot | ac |
-| Gain spread over the corners | 6 dB or less | | 3.97 dB | ac |
-| -3 dB bandwidth | 900 MHz or more | 1334 MHz | 1155 MHz, ss_hot | ac |
-| Stage gain and pole, S1 | | 8.66 dB, 3.77 GHz | | ac |
-| Stage gain and pole, S2 to S6 | | 7.71 to 7.72 dB, 2.36 to 3.40 GHz | | ac |
-| Buffer gain and pole | | 2.37 dB, 3.11 GHz | | ac |
-| Limiting onset | 4 mVpp or less | 2.48 mVpp | 3.45 mVpp, ff_hot | onset |
-| Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 | eye |
-| Duty cycle at 5, 50 and 600 mVpp | 45 to 55 % | 49.8, 49.5, 49.9 % | 49.4 %, ff_cold at 50 mVpp | eye |
-| Duty cycle, 12 mismatch samples at 5 and 600 mVpp | 45 to 55 % | 49.2 to 50.6 % | | eye |
-| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 585 mVppd | 510 mVppd, ss_cold at 50 mVpp | eye |
-| Power while passing data | 32 mW or less | 26.5 mW | | eye |
-| Offset-loop lower cutoff | 300 kHz or less | 81.2 kHz | 167 kHz, ff_cold | loop |
-| Offset-loop phase margin | 60 degrees or more | 82.7 deg | 76.0 deg, ff_cold | loop |
-| Bias start-up | 10 us or less | 2.61 us | 4.61 us, ss_cold | startup |
-| Raw input offset, sigma of 12 samples | 2.5 mV (the project's own stretch row) | 3.80 mV (missed) | | offset |
-| Open eye at 2.5 Gb/s, 5 and 600 mVpp | no bit errors (stretch) | 0 | | eye |
-| Highest gain over the corners | 52 dB or less (stretch) | | 51.74 dB, ff_cold | ac |
-
-The gain and bandwidth at each corner, from the same run with the extracted core and from
-`signoff sim signoff/telmar_limit.toml ac --schematic` with la_core's schematic (which
-carries no wire loads of its own since the layout replaced them):
-
-| Corner | Gain, extracted | Bandwidth, extracted | Gain, schematic | Bandwidth, schematic |
-|---|---|---|---|---|
-| tt | 49.61 dB | 1334 MHz | 49.62 dB | 1474 MHz |
-| ss_hot | 47.78 dB | 1155 MHz | 47.78 dB | 1300 MHz |
-| ss_cold | 50.35 dB | 1380 MHz | 50.35 dB | 1525 MHz |
-| ff_cold | 51.74 dB | 1496 MHz | 51.75 dB | 1627 MHz |
-| ff_hot | 48.10 dB | 1276 MHz | 48.11 dB | 1413 MHz |
-
-Crossings of process, supply, temperature and passives beyond the locked corners, and
-mismatch samples at the slow corners, are recorded in `doc/corners.rst`.
-
-A planted fault, `tests/faults/rs_in_rppd.patch`, draws the core beta multiplier's R_S in
-rppd of the same resistance at tt. The gain row must fail, and it does at the cold corners
-(44.4 dB at ff_cold, 45.8 dB at ss_cold).
-
-The Verilog-A model and its rows, the planted fault in the filter capacitor, the
-loss-of-signal detector and the datasheet are not built yet; `signoff/pending` lists them.
+| Figure | Limit | tt | Worst, where |
+|---|---|---|---|
+| Gain, pins to pins at 100 MHz | 46 to 52 dB | 49.29 dB | 46.82 dB ss_hot, 51.71 dB ff_cold |
+| -3 dB bandwidth | 900 MHz or more | 1284 MHz | 1103 MHz, ss_hot |
+| Limiting onset | 4 mVpp or less | 2.61 mVpp | 3.68 mVpp, ff_hot |
+| Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 |
+| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.43 to 50.15 % | 49.44 %, ff_cold at 50 mVpp |
+| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 584 mVppd | 509 mVppd, ss_cold |
+| Power | 32 mW or less | 26.2 mW | |
+| Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 75.8 kHz, 83.3 deg | 161 kHz and 76.6 deg, ff_cold |
+| Model against transistors, -3 dB bandwidth | 15 % or less | 0.8 % | 7.8 %, ss_hot |
+| Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.58 mVpp | 1.81 mVpp, ss_hot |
 
 ## Layout
 
 la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
-`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 265 by
-138 um. Every pair is common-centroid, built from two-finger units with shared drains in an
+`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 269.6
+by 139.2 um. Every pair is common-centroid, built from two-finger units with shared drains in an
 ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail beside it.
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
 the pairs. `signoff run signoff/la_core.toml` checks it with zero DRC errors in the kit's
 KLayout deck and an LVS match, and holds the core's own bandwidth, from the pins to sp and
-sn with the buffer as its load, to 900 MHz or more (1102 MHz at ss_hot, 1338 MHz at tt).
+sn with the buffer as its load, to 900 MHz or more (1032 MHz at ss_hot).
 A planted fault, `tests/faults/crossed_drain_straps.patch`, crosses S1's outputs and must
 fail LVS.
 
 ![la_core](doc/la_core_layout.png)
 
-Each stage output carries 15.5 fF of extracted wiring (22.6 fF on S1's outputs, 9.5 fF on
-sp and sn), and the worst capacitance imbalance between the two nodes of a differential pair
-is 0.41 fF, on inp and inn.
+Summing every extracted wiring capacitor on a net, each stage output carries 15.5 fF (23.4 fF
+on S1's outputs, 9.5 fF on sp and sn), and the worst imbalance between the two nodes of a
+differential pair is 0.43 fF, on inp and inn.
 
 ### Extraction
 
@@ -102,7 +69,8 @@ device of its own; the script merges the fingers of each device into one instanc
 summed width, the finger count and each net's summed junction, and keeps every wiring
 capacitor. It also sets pre_layout = 1 on every device, so that each device carries the same
 gate terms as in the schematic. Both choices change the bandwidth, as the whole amplifier's
-ac bench at ss_hot showed with the bias before R_S was lengthened (see the failure notes):
+ac bench at ss_hot showed on the drawing before S1's pair was lengthened and R_S with it (see
+the failure notes):
 
 | la_core netlist | Bandwidth at ss_hot | Stage pole, S3 | One eye at tt |
 |---|---|---|---|
@@ -120,7 +88,7 @@ The eye times are from the first drawing.
 
 ## Use
 
-The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under
+The project needs ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, Python 3 with the packages in `requirements.txt`, and `signoff`, the
 project's sign-off tool. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; a last line of
@@ -148,6 +116,10 @@ make test
 | `make picture` | redraws `doc/la_core_layout.png` from the GDS |
 | `make corners` | runs the crossed corners and rewrites `doc/corners_table.rst` |
 | `make mismatch` | runs twelve mismatch samples of the 5 mVpp eye at ss_hot and ss_cold |
+| `make model` | compiles the Verilog-A model into `build/model/telmar_limit.osdi` |
+| `make model-records` | runs the model's duty sweep, recovery step and PRBS15 eyes at every corner and rewrites `doc/model_records.rst` |
+| `make results` | rewrites the datasheet's results table from the last `make signoff` |
+| `make plots` | redraws the datasheet's plots from the last `make signoff` and `make model-records` |
 
 ## Ports
 
@@ -163,10 +135,12 @@ make test
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks and the eye and onset scripts |
-| `measure/` | raw-file reader and the eye, onset and loop measurements |
+| `benches/` | ngspice decks, and the eye, onset and model scripts |
+| `measure/` | raw-file reader and the eye, onset, loop and response measurements |
+| `model/` | the Verilog-A model, the configuration of its records and the generator of their table |
 | `tests/` | tests of the measurements on known waveforms, and of the benches |
 | `layout/` | la_core's layout script, its picture and the finger merge of its extraction |
 | `corners/` | configurations of the crossed corners and the generator of their table |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failure notes, corners and the layout picture |
+| `runs/` | recorded attempts at the gain_highest and raw_offset rows |
+| `doc/` | datasheet, design review, design failure notes, corners, model records and their generators |
