@@ -9,7 +9,7 @@ from conftest import ROOT
 
 BENCHES = ROOT / "benches"
 CONFIG = "signoff/telmar_limit.toml"
-DRIVEN = ["ac.sp", "onset.sp", "loop.sp"]
+DRIVEN = ["ac.sp", "onset.sp", "loop.sp", "noise.sp"]
 
 
 # driver common mode
@@ -19,7 +19,7 @@ DRIVEN = ["ac.sp", "onset.sp", "loop.sp"]
 def test_deck_drives_the_low_end_of_the_input_common_mode(deck):
     text = (BENCHES / deck).read_text()
     assert re.search(r"^vcm\s+cm\s+0\s+\{vdd-0\.2\}\s*$", text, re.M), f"{deck} has no driver at vdd - 0.20 V"
-    sources = re.findall(r"^r\w*\s+\S+\s+(inp|inn)\s+50\s*$", text, re.M)
+    sources = re.findall(r"^r\w*\s+\S+\s+(inp|inn)\s+50(?:\s+noisy=0)?\s*$", text, re.M)
     assert sorted(sources) == ["inn", "inp"], f"{deck} does not drive both pins through 50 ohm"
 
 
@@ -27,6 +27,16 @@ def test_eye_drives_the_low_end_of_the_input_common_mode():
     text = (BENCHES / "eye.py").read_text()
     assert 'common=setup["vdd"] - 0.2' in text
     assert re.search(r"^rsp dp inp 50$", text, re.M) and re.search(r"^rsn dn inn 50$", text, re.M)
+
+
+def test_model_drives_the_low_end_of_the_input_common_mode():
+    text = (BENCHES / "model.py").read_text()
+    assert 'DRIVER.format(common=setup["vdd"] - 0.2)' in text
+    assert 'setup["vdd"] - 0.2, lead)' in text
+    assert "vcm cm 0 {setup['vdd'] - 0.2:.6g}" in text
+    # the small-signal, data and onset drivers
+    for side in ("rsp dp inp 50", "rsn dn inn 50"):
+        assert text.count(side) == 3, f"model.py drives a pin other than through 50 ohm: {side}"
 
 
 # generated pattern
