@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """PRBS7 eye of the whole amplifier, started from the filter's limiting-mode equilibrium."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import eye, prbs, pwl, rawfile  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from batch import BenchError, printed, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BITS = 64
@@ -45,10 +47,6 @@ cln outn 0 0.3p
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def environment():
     try:
         return {
@@ -66,28 +64,10 @@ def environment():
 
 
 def simulate(setup, name, positive, negative, analysis, initial=""):
-    folder = setup["folder"]
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(TEMPLATE.format(
+    return run(setup["folder"], name, TEMPLATE.format(
         title=name, header=setup["header"], netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"],
         common=setup["vdd"] - 0.2, positive=positive, negative=negative, initial=initial,
         analysis=analysis))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {deck.name}: {failed[:2] or done.returncode}; see {log}")
-    return log.read_text()
-
-
-def value(text, name):
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
-            return float(words[2])
-    raise BenchError(f"{name} was not printed")
 
 
 def operating_point(setup):
@@ -106,7 +86,7 @@ def operating_point(setup):
     # the pattern starts at zero, so the operating point sees only the test offset
     offset = setup["offset"] / 2
     text = simulate(setup, "eye_op", f"dc {offset:.9g} ac 1", f"dc {-offset:.9g} ac -1", analysis)
-    return {name: value(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
+    return {name: printed(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
 
 
 def driver(setup, bits, unit_interval, emf):

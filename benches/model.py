@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 """Parameters of the Verilog-A model from the transistors at one corner, and the model beside them."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import eye, loop, onset, prbs, pwl, rawfile, response  # noqa: E402
-from measure.errors import MeasurementError  # noqa: E402
+from measure import eye, loop, onset, prbs, rawfile, response  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import onset_pattern  # noqa: E402
+from batch import BenchError, printed  # noqa: E402
+from batch import run as simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "telmar_limit.osdi"
@@ -146,10 +146,6 @@ pre_osdi {osdi}
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def environment():
     try:
         return {
@@ -160,30 +156,6 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set") from None
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    # a code model that cannot read its file says so in a warning, and runs on
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith(("error", "fatal"))
-              or any(sign in line.lower() for sign in ("timestep too small", "error occured", "error occurred"))]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {deck.name}: {failed[:2] or done.returncode}; see {log}")
-    return output
-
-
-def printed(text, name):
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
-            return float(words[2])
-    raise BenchError(f"{name} was not printed")
 
 
 def differential(plot, nodes):

@@ -12,6 +12,7 @@ from measure.errors import MeasurementError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
+from batch import BenchError  # noqa: E402
 
 DUTY_MVPP = (2, 3, 5, 10, 20, 50, 100, 200, 600, 1200)
 
@@ -136,7 +137,7 @@ RECORDS = {"duty": duty, "recovery": recovery, "eyes": eyes}
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in RECORDS:
-        raise model.BenchError(f"usage: model_records.py {'|'.join(RECORDS)}")
+        raise BenchError(f"usage: model_records.py {'|'.join(RECORDS)}")
     setup = model.environment()
     values, _ = model.extract(setup)
     share = model.model_response(setup, values)["share"]
@@ -147,6 +148,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (model.BenchError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,32 @@
+import subprocess
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(folder, name, text):
+    """Writes name.sp in folder, runs ngspice on it in batch mode there, and returns what it printed."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+
+    # a code model that cannot read its file says so in a warning, and runs on
+    failed = [line for line in output.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or any(sign in line.lower() for sign in ("timestep too small", "error occured", "error occurred"))]
+    if done.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed in {deck.name}: {failed[:2] or done.returncode}; see {log}")
+    return output
+
+
+def printed(text, name):
+    """The number that ngspice printed as name = value."""
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
+            return float(words[2])
+    raise BenchError(f"{name} was not printed")
