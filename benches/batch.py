@@ -1,4 +1,6 @@
+import os
 import subprocess
+from pathlib import Path
 
 
 class BenchError(RuntimeError):
@@ -30,3 +32,18 @@ def printed(text, name):
         if len(words) >= 3 and words[0].lower() == name and words[1] == "=":
             return float(words[2])
     raise BenchError(f"{name} was not printed")
+
+
+def environment(**more):
+    """signoff's header, netlist, run folder and supply, and each of more as its converter of a variable."""
+    try:
+        setup = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+        setup.update({name: convert(os.environ) for name, convert in more.items()})
+        return setup
+    except KeyError as missing:
+        raise BenchError(f"environment variable {missing} is not set") from None

@@ -12,6 +12,7 @@ from measure.errors import MeasurementError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from batch import BenchError, printed, run  # noqa: E402
+from batch import environment as batch_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BITS = 64
@@ -48,19 +49,12 @@ cln outn 0 0.3p
 
 
 def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "rate": float(os.environ.get("SIGNOFF_RATE_GBPS", "1.25")) * 1e9,
-            "vin": float(os.environ["SIGNOFF_VIN_MVPP"]) * 1e-3,
-            # a deliberate input offset, for the test that the equilibrium search sees offset
-            "offset": float(os.environ.get("EYE_OFFSET_MV", "0")) * 1e-3,
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set") from None
+    return batch_environment(
+        rate=lambda variables: float(variables.get("SIGNOFF_RATE_GBPS", "1.25")) * 1e9,
+        vin=lambda variables: float(variables["SIGNOFF_VIN_MVPP"]) * 1e-3,
+        # a deliberate input offset, for the test that the equilibrium search sees offset
+        offset=lambda variables: float(variables.get("EYE_OFFSET_MV", "0")) * 1e-3,
+    )
 
 
 def simulate(setup, name, positive, negative, analysis, initial=""):

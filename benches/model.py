@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Parameters of the Verilog-A model from the transistors at one corner, and the model beside them."""
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from measure import eye, loop, onset, prbs, rawfile, response  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import onset_pattern  # noqa: E402
-from batch import BenchError, printed  # noqa: E402
+from batch import BenchError, environment, printed  # noqa: E402
 from batch import run as simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,18 +143,6 @@ pre_osdi {osdi}
 .endc
 .end
 """
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set") from None
 
 
 def differential(plot, nodes):
