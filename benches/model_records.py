@@ -27,7 +27,7 @@ DUTY_MEASURED_BITS = 8 * 127
 # the run starts with the filter empty. a long loud input leaves it there only if the loud
 # output's average ignores offset entirely, so this is the worst case of the step.
 LOUD_MVPP, QUIET_MVPP = 600, 5
-LOUD_BITS, QUIET_BITS = 2000, 40000
+LOUD_BITS, QUIET_BITS = 2000, 80000
 WINDOW_BITS = 127
 WINDOW_STEP_BITS = 32
 

@@ -21,6 +21,9 @@ def read(path):
         if not match:
             continue
         bench, corner, body = match.groups()
+        if body.startswith("the command of bench"):
+            print(f"{bench} failed at {corner}: {body}", file=sys.stderr)
+            continue
         figures = {}
         for item in body.split(", "):
             name, _, value = item.partition("=")

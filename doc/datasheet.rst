@@ -1,0 +1,258 @@
+telmar-limit datasheet
+======================
+
+telmar-limit is a limiting amplifier hard macro for 1.25 Gb/s NRZ data in the receive path of
+an access-network optical transceiver, on IHP SG13G2 at 1.2 V. It takes 5 to 600 mVpp from a
+transimpedance amplifier and drives a CML output of at least 400 mVppd into 100 ohm
+differential. Six rsil-loaded NMOS pairs give about 49 dB of gain and 1.1 GHz or more of
+bandwidth, an on-chip offset loop removes the input offset with no external capacitor, and a
+constant-gm bias whose resistor is rsil like the loads holds the gain over process and
+temperature.
+
+.. image:: la_core_layout.png
+   :width: 600
+
+The drawn core, la_core, holds the termination, the six stages and the loop's
+transconductor in 269.6 by 139.2 um. The bias (la_bias), the loop filter (la_lpf) and the
+output buffer (la_buffer) are schematics.
+
+Ports
+-----
+
+==========  =========  ===========================================================================
+Port        Direction  Description
+==========  =========  ===========================================================================
+vdd         supply     1.08 to 1.32 V
+vss         ground     substrate and return
+inp, inn    input      DC-coupled data, 100 ohm differential termination on chip with a decoupled
+                       centre tap; the loop's correction current is sunk from these pins
+outp, outn  output     CML, rppd loads of 54 ohm to vdd, DC-coupled
+==========  =========  ===========================================================================
+
+Operating conditions
+--------------------
+
+=====================================  =============================================================
+Condition                              Range
+=====================================  =============================================================
+Supply                                 1.08 to 1.32 V
+Temperature                            -20 to 85 C
+Data                                   NRZ, 1.25 Gb/s (2.5 Gb/s at tt as a stretch figure)
+Input amplitude at the pins            5 to 600 mVppd
+Input common mode                      vdd - 0.20 V to vdd - 0.10 V, from a 50 ohm a side source
+Output load                            100 ohm differential and 0.3 pF from each output to vss
+Process                                the kit's tt, ss and ff MOS with typical, wcs and bcs passives
+=====================================  =============================================================
+
+The five corners at which every figure is held are tt (1.2 V, 27 C), ss_hot and ss_cold (ss MOS,
+wcs passives, 1.08 V, 85 and -20 C), and ff_cold and ff_hot (ff MOS, bcs passives, 1.32 V, -20
+and 85 C). Crossings beyond them are in ``doc/corners.rst``.
+
+Results
+-------
+
+Every figure below comes from ``make signoff`` (``signoff run`` on signoff/la_core.toml and
+signoff/telmar_limit.toml) at the commit named in the table, which ended in SIGNOFF PASS for
+both, with only the datasheet and the loss-of-signal detector on the pending list. "extracted core" means la_core from its extracted layout with la_bias, la_lpf and
+la_buffer as schematics and estimated wire loads between them. "model" means the Verilog-A
+model with its parameters measured in the same run. The locked rows of the specification come
+first and the project's own follow (bias_supply to model_f_low), and core_bandwidth, from la_core's own configuration, closes the table.
+``make results`` rewrites the table.
+
+.. include:: results_table.rst
+
+The limits not in the table are the specification's gain spread, 4.88 dB against 6 dB, and
+the power row's 26.2 mW at tt, which the table gives as its worst.
+
+Gain and bandwidth
+------------------
+
+.. image:: gain.png
+   :width: 500
+
+The gain from the input pins to the output pins of the transistors, extracted core, at the
+five corners (ac bench, from 10 MHz). The model's bandwidth comes from the model bench of the
+same run, and the schematic column from ``signoff sim signoff/telmar_limit.toml ac
+--schematic``, which simulates la_core's schematic with no wire loads of its own.
+
+=======  ========  =================  ==================  ===============  ============
+Corner   Gain      Bandwidth,         Bandwidth,          Bandwidth,       Model error
+                   extracted core     la_core schematic   model
+=======  ========  =================  ==================  ===============  ============
+tt       49.29 dB  1284 MHz           1422 MHz            1275 MHz         0.8 %
+ss_hot   46.82 dB  1103 MHz           1242 MHz            1018 MHz         7.8 %
+ss_cold  50.00 dB  1335 MHz           1475 MHz            1346 MHz         0.7 %
+ff_cold  51.71 dB  1451 MHz           1580 MHz            1551 MHz         6.7 %
+ff_hot   47.61 dB  1221 MHz           1354 MHz            1215 MHz         0.6 %
+=======  ========  =================  ==================  ===============  ============
+
+The model's error is against the transistor bandwidth that the model bench measures on its
+own finer sweep, which differs from the ac bench's by 2 MHz or less.
+
+Data
+----
+
+.. image:: eyes.png
+   :width: 700
+
+PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
+Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
+of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.44 and 49.92 % at every
+corner, and between 49.43 and 50.15 % over the twelve mismatch samples at tt.
+
+.. image:: duty.png
+   :width: 500
+
+Duty cycle against input amplitude, from 2 to 1200 mVpp. The lines are the model at each
+corner (``make model-records``), solid with no input offset and dashed with 11.4 mV, three
+times the raw offset's sigma. The dots are the transistors' eyes at 5, 50 and 600 mVpp from
+the sign-off run, which carry no offset. The transistors sit 0.1 to 0.6 % below 50 % with no
+offset, an asymmetry that the model's symmetric tanh stages do not have.
+
+After a loud input the loop holds almost none of its correction, because a limited output's
+average barely moves with offset. A step from 600 to 5 mVpp with 11.4 mV of input offset
+then leaves the output stuck until the filter has moved, 16.3 us at tt and 41.5 us at ss_hot
+in the model (``doc/model_records.rst``). The receiver must allow for this after a loud burst.
+
+Model
+-----
+
+``model/telmar_limit.va`` is the amplifier as six tanh stages with one pole each, the
+buffer, the termination and the offset loop (the filter's R and C, and the transconductor's
+gm and range). ``make model`` compiles it with OpenVAF for ngspice. The model bench measures
+every parameter at each corner from the transistors in its own runs (the chain's ac and dc
+responses in place, the transconductor with the pins held, the filter alone) and runs the
+model beside them. Each stage's pole is the one-pole fit of its magnitude from 100 MHz to
+the bit rate.
+
+The model was checked against the transistors on more than the bandwidth at tt:
+
+=====================  ===========  =====================  =============================
+Figure at tt           Model        Transistors            Transistor bench
+=====================  ===========  =====================  =============================
+Gain                   49.27 dB     49.29 dB               model bench, ac in place
+-3 dB bandwidth        1275 MHz     1286 MHz               model bench, ac in place
+Limiting onset         3.32 mVpp    2.61 mVpp              onset
+Lower cutoff           85.0 kHz     75.8 kHz               loop
+=====================  ===========  =====================  =============================
+
+The model's onset is 23 to 31 % high at every corner, because a tanh stage limits more
+softly than a differential pair, which reaches its full swing at a finite input. Its lower
+cutoff is 6 to 24 % high because its loop has one pole, so the edge falls at the loop's
+crossover, where the transistors' second loop pole (phase margin 77 to 87 degrees) puts it
+lower.
+
+The model's DDJ at PRBS15 and 5 mVpp is 10.5 to 29.7 ps, ff_cold the worst, and 0.4 ps or
+less at 600 mVpp. It comes mostly from the loop's high-pass edge, because a PRBS15 period
+at 1.25 Gb/s carries energy down to 38 kHz. At 2.5 Gb/s, where the period is half as long,
+the DDJ at 5 mVpp falls to 5.7 to 13.5 ps.
+
+Noise
+-----
+
+The noise bench runs .noise on the whole amplifier, extracted core, from 1 kHz to 20 GHz,
+with the driver's 50 ohm resistors silent and the on-chip termination noisy. The output noise
+is referred to the pins by the gain at 100 MHz, so the amplifier's own response sets the band.
+The amplitude for a bit error ratio of 1e-12 is 14.1 times the rms input noise. These are
+estimates from .noise, because ngspice's devices make no noise in a transient.
+
+=======  ==============  ===========================
+Corner   Input noise     Amplitude for 1e-12
+=======  ==============  ===========================
+tt       112 uV rms      1.58 mVpp
+ss_hot   128 uV rms      1.81 mVpp
+ff_cold  101 uV rms      1.42 mVpp
+=======  ==============  ===========================
+
+The figure relies on the kit's resistors making noise. A test (tests/test_noise_models.py)
+runs one rsil and one rhigh resistor of the design's sizes through .noise and finds 4kTR
+within 10 %. The MOS devices give about two thirds of the noise at tt, S1's pair the largest
+share, then the loop's preamp, S1's loads and S1's degeneration resistor (noise bench at
+tt, contributions integrated device by device, on the design before S1's pair was lengthened).
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, and ``make signoff``
+requires that it turns a passing item into a failing one. All three were caught in the run
+named above.
+
+The patches are in tests/faults/.
+
+=====================  ==============================================  ==================================
+Patch                  Slip                                            Caught by
+=====================  ==============================================  ==================================
+rs_in_rppd             la_bias's R_S drawn in rppd at the same 183     spec:gain, 44.41 dB at ff_cold and
+                       ohm at tt, so gm no longer tracks the rsil      45.43 dB at ss_cold
+                       loads
+filter_cap_tenth       la_lpf's capacitor at a tenth of its area, so   spec:model_f_low, 371 to 1952 kHz
+                       the model's lower cutoff rises tenfold          over the five corners
+crossed_drain_straps   S1's drain straps crossed in la_core's layout   lvs of la_core
+=====================  ==============================================  ==================================
+
+Changes from the published design
+---------------------------------
+
+The architecture is that of *A 155 Mbps 0.5 µm CMOS Limiting Amplifier* (Chinese Journal of
+Semiconductors, vol. 28, no. 2, 2007): six cascaded resistor-loaded differential pairs, a CML
+output buffer and a DC offset cancellation loop. Its abstract, section 3 and Table 1 give
+the figures in the middle column.
+
+============  ============================================  ====================================================
+Item          Published design                              telmar-limit
+============  ============================================  ====================================================
+Process       0.5 um CMOS, 3.3 V                            SG13G2 sg13_lv devices, 1.08 to 1.32 V
+Bit rate      155 Mb/s, 137 MHz bandwidth in simulation     1.25 Gb/s, 1103 MHz or more extracted
+Gain          74 dB, down to 44 dB by an off-chip resistor  46.8 to 51.7 dB over the corners, fixed
+Bias          PTAT current, 10 dB of gain change over PVT   constant-gm beta multiplier with an rsil R_S, 4.9 dB
+Offset loop   10 uF external capacitor, 3.68 kHz cutoff     6.85 Mohm and 20 pF on chip, 161 kHz or less
+Input         no 50 ohm termination                         100 ohm differential on chip
+Output        950 mVpp single-ended, AC-coupled 50 ohm      509 mVppd or more into 100 ohm and 0.3 pF a side
+Power         198 mW                                        26.2 mW at tt
+============  ============================================  ====================================================
+
+**Supply and followers.** The published design already leaves out source followers between
+stages, because their body effect costs too much headroom at 3.3 V. At 1.2 V there is less
+still: a pair's V_GS, its tail and the stage's swing must fit in 1.08 V at the slow cold
+corner. Each stage's limited output is therefore held to a differential peak of about 0.58 V,
+and the loop has no followers either. The bandwidth that followers would have bought comes from MIM
+neutralizing capacitors on S2 to S6 and a capacitive degeneration zero in S1.
+
+**Loads and bias.** The published design compensates gm against temperature with a PTAT
+current, and its gain still moves by 10 dB over PVT. Here the loads and the beta
+multiplier's R_S are both rsil, and S2 to S6 run at the beta multiplier's current density
+and length, so a stage's gain is a ratio of two rsil resistors. What remains of the spread
+comes from r_o, which falls with temperature, and from the supply, which moves the tails'
+drains. S1's pair runs at twice that length for offset, and adds about 0.9 dB of spread.
+
+**Offset loop.** A 10 uF capacitor has no on-chip equivalent. The filter is 6.85 Mohm of
+rhigh in each leg, split into 24 pieces so that each leg puts only about 4 fF on the chain
+output, and 20 pF of cap_cmim between gp and gn. A transconductor sinks the correction
+current from the input termination, so the input needs no follower to set its operating
+point. The lower cutoff rises from 3.68 kHz to at most 161 kHz, which costs DDJ at PRBS15
+and a recovery time after loud bursts, both shown above.
+
+**Buffer.** The output stays CML. The output pair that drives 100 ohm and 0.3 pF a side
+would load S6 too heavily, so an RC-degenerated pre-driver stands between them. The rppd
+loads get their own beta multiplier with an rppd R_S.
+
+**Corners and mismatch.** The published figures are one packaged chip's, which its authors
+place at a fast corner. telmar-limit is held at five corners with the extracted core, at
+crossed corners beyond them, and over twelve fixed-seed mismatch samples of the duty cycle
+and the raw offset. There is no trim.
+
+Records
+-------
+
+================================  ==================================================================
+Document                          Contents
+================================  ==================================================================
+``doc/model_records.rst``         the model's duty sweep, recovery step and PRBS15 eyes at 1.25 and
+                                  2.5 Gb/s at every corner (``make model-records``)
+``doc/corners.rst``               crossed corners and slow-corner mismatch (``make corners``,
+                                  ``make mismatch``)
+``doc/failures.rst``              design failures, each with its cause and fix
+``doc/design_review.rst``         the plan's review
+================================  ==================================================================
+
+``doc/plots.py`` draws the plots on this page from the runs named above (``make plots``).
