@@ -79,20 +79,21 @@ First review
      - After a long loud input the filter holds almost no correction, and a step to 5 mVpp
        leaves the output stuck for about 10 us.
      - moderate
-     - Not built yet: the model's step run and the datasheet's recovery time come with the
-       model.
-     - signoff/pending (model)
+     - The model's recovery run starts with the filter empty. The output stays stuck for
+       16.3 us at tt and 41.5 us at ss_hot, and the datasheet states it.
+     - model_recovery of ``make model-records``; doc/model_records.rst
    * - R10
      - The filter-capacitor fault named a row that did not exist.
      - moderate
-     - Not built yet: model_f_low comes as a row of the project's own with the model and the
-       planted faults.
-     - signoff/pending (faults)
+     - model_f_low is a row of the project's own on the model bench, and the fault moves it
+       to 371 to 1952 kHz over the corners.
+     - the filter_cap_tenth fault of signoff/telmar_limit.toml
    * - R11
      - Small S1 and S2 devices put the raw offset over 3 mV.
      - moderate
-     - S1 is 96 x 0.13 um and S2 32 x 0.13 um a side. The measured sigma is 2.93 mV over
-       12 samples, above the 2.5 mV budget, though the duty rows hold.
+     - S1 is 128 x 0.26 um a side, because the kit's length draw made 0.13 um devices
+       offset-limited at any width, and S2 is 32 x 0.13 um. The sigma is 2.30 mV over 12
+       samples with la_core extracted.
      - raw_offset row (stretch); offset bench
    * - R12
      - Mismatch eyes at every corner would take 120 runs.
@@ -129,9 +130,10 @@ Second review
    * - 3
      - Gain, spread, bandwidth and the 2.5 Gb/s eye could pass on schematic figures.
      - serious
-     - Not built yet: with la_core's layout, its analog configuration carries these rows
-       and runs the whole amplifier's decks with the extracted la_core.
-     - signoff/pending (la_core)
+     - la_core is drawn, and its layout key makes every deck of signoff/telmar_limit.toml
+       simulate its extraction. signoff/la_core.toml adds DRC, LVS and the core's own
+       bandwidth row.
+     - every row of signoff/telmar_limit.toml; signoff/la_core.toml
    * - 4
      - An EMF of twice vin_mvpp is right only for a 50 ohm termination, and rsil moves it.
      - moderate
