@@ -53,12 +53,12 @@ Results
 
 Every figure below comes from ``make signoff`` (``signoff run`` on signoff/la_core.toml and
 signoff/telmar_limit.toml) at the commit named in the table, which ended in SIGNOFF PASS for
-both, with the datasheet and the loss-of-signal detector on the pending list. "extracted core"
-means la_core from its extracted layout with la_bias, la_lpf and
-la_buffer as schematics and estimated wire loads between them. "model" means the Verilog-A
-model with its parameters measured in the same run. The locked rows of the specification come
-first and the project's own follow (bias_supply to model_f_low), and core_bandwidth, from la_core's own configuration, closes the table.
-``make results`` rewrites the table.
+both, with the datasheet and the loss-of-signal detector on the pending list. "extracted
+core" means la_core from its extracted layout, with la_bias, la_lpf and la_buffer as
+schematics and estimated wire loads between them. "model" means the Verilog-A model with its
+parameters measured in the same run. The locked rows of the specification come first and the
+project's own follow (bias_supply to model_f_low). core_bandwidth, from la_core's own
+configuration, closes the table. ``make results`` rewrites it.
 
 .. include:: results_table.rst
 
