@@ -38,7 +38,8 @@ rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
 {initial}
-.options method=gear reltol=1e-4
+* the filter legs' inner nodes can lose their pivot in the operating point under an .ic
+.options method=gear reltol=1e-4 pivrel=0.1
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)
 
 .control
@@ -125,6 +126,7 @@ def main():
     vg, common = op["vg"], op["common_g"]
     history = []
     below = above = None
+    last = None
     limit = None
     beyond_range = False
     for index in range(MOST_TRIALS):
@@ -146,6 +148,15 @@ def main():
             # the input offset needs more than the whole correction range
             beyond_range = True
             break
+        # illinois step: when one end of the bracket moves twice running, the other end's error
+        # is halved, so the secant cannot creep up on the root from one side
+        side = "below" if error > 0 else "above"
+        if side == last and below and above:
+            if side == "below":
+                above = (above[0], above[1] / 2)
+            else:
+                below = (below[0], below[1] / 2)
+        last = side
         if error > 0:
             below = (vg, error)
         else:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+FAILED = "failed"
 LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[\d.]+)*)(?: sample (\d+))?: (.*)$")
 
 CROSSINGS = [
@@ -37,6 +38,12 @@ def read(paths):
             if not match or match.group(1) == "row":
                 continue
             bench, corner, parameters, sample, body = match.groups()
+            parameters = " ".join(f"{name}={float(value):g}" for name, value in
+                                  (item.split("=") for item in parameters.split()))
+            if body.startswith("the command of bench"):
+                # a run that failed is listed as such in the table
+                runs[(bench, corner, parameters, sample)] = {FAILED: body}
+                continue
             figures = {}
             for item in body.split(", "):
                 name, _, value = item.partition("=")
@@ -44,8 +51,6 @@ def read(paths):
                     raise ValueError(f"unreadable figure {item!r} in: {line}")
                 # a figure swept inside one run prints as lowest..highest
                 figures[name.strip()] = tuple(float(part) for part in value.split(".."))
-            parameters = " ".join(f"{name}={float(value):g}" for name, value in
-                                  (item.split("=") for item in parameters.split()))
             runs[(bench, corner, parameters, sample)] = figures
     return runs
 
@@ -56,6 +61,22 @@ def figure(runs, bench, corner, name, parameters="", pick=max):
     except KeyError:
         raise KeyError(f"no {bench}.{name} at {corner} {parameters}".strip()) from None
     return pick(values)
+
+
+def figures(runs, bench, corner, name, form, parameters):
+    """name at each of parameters, formatted, with 'failed' for a run that failed."""
+    cells = []
+    for each in parameters:
+        if FAILED in runs.get((bench, corner, each, None), {}):
+            cells.append("failed")
+        else:
+            cells.append(form.format(figure(runs, bench, corner, name, each)))
+    return " / ".join(cells)
+
+
+def failures(runs):
+    return [f"{bench} at {corner} {parameters}: {run[FAILED]}".replace("  ", " ")
+            for (bench, corner, parameters, _), run in runs.items() if FAILED in run]
 
 
 def table(header, rows):
@@ -69,9 +90,7 @@ def table(header, rows):
 def crossing_rows(runs):
     rows = []
     for corner, label in CROSSINGS:
-        errors = [figure(runs, "eye", corner, "bit_errors", f"vin_mvpp={vin}") for vin in (5, 600)]
-        duty = [figure(runs, "eye", corner, "duty_pct", f"vin_mvpp={vin}") for vin in (5, 600)]
-        swing = [figure(runs, "eye", corner, "swing_mvppd", f"vin_mvpp={vin}") for vin in (5, 600)]
+        amplitudes = [f"vin_mvpp={vin}" for vin in (5, 600)]
         rows.append([
             label,
             f"{figure(runs, 'ac', corner, 'gain_db'):.1f}",
@@ -80,9 +99,9 @@ def crossing_rows(runs):
             f"{figure(runs, 'loop', corner, 'pm_deg'):.1f}",
             f"{figure(runs, 'startup', corner, 'start_us'):.2f}",
             f"{figure(runs, 'bias', corner, 'gm_rd_supply_pct'):.2f}",
-            "{:.0f} / {:.0f}".format(*errors),
-            "{:.1f} / {:.1f}".format(*duty),
-            "{:.0f} / {:.0f}".format(*swing),
+            figures(runs, "eye", corner, "bit_errors", "{:.0f}", amplitudes),
+            figures(runs, "eye", corner, "duty_pct", "{:.1f}", amplitudes),
+            figures(runs, "eye", corner, "swing_mvppd", "{:.0f}", amplitudes),
         ])
     return rows
 
@@ -103,7 +122,10 @@ def tail_rows(runs, corners):
 
 
 def sample_figures(folder):
-    """The eye bench's own figures of each mismatch sample: {corner: [{name: value}]}."""
+    """The eye bench's own figures of each mismatch sample: {corner: [{name: value}]}.
+
+    A sample whose bench failed has its last line of output in place of figures.
+    """
     samples = {}
     for log in sorted(Path(folder).glob("spec/eye/*_sample_*/command.log")):
         corner = log.parent.name.split("_vin_mvpp")[0].split("_rate_gbps")[0]
@@ -113,19 +135,23 @@ def sample_figures(folder):
             if equals and re.fullmatch(r"\w+", name):
                 figures[name] = float(value)
         if "duty_pct" not in figures or "swing_mvppd" not in figures:
-            raise ValueError(f"{log} holds no duty or swing")
+            lines = log.read_text().strip().splitlines()
+            if not lines or not lines[-1].startswith("eye: "):
+                raise ValueError(f"{log} holds no duty or swing, and no failure of the eye bench")
+            figures = {FAILED: f"{log.parent.name}: {lines[-1][5:].split(': [')[0]}"}
         samples.setdefault(corner, []).append(figures)
     return samples
 
 
 def mismatch_rows(folder):
     rows = []
-    for corner, samples in sample_figures(folder).items():
+    for corner, every in sample_figures(folder).items():
+        samples = [run for run in every if FAILED not in run]
         duty = np.array([run["duty_pct"] for run in samples])
         swing = np.array([run["swing_mvppd"] for run in samples])
         errors = max(run["bit_errors"] for run in samples)
         rows.append([
-            corner, str(len(samples)), f"{errors:.0f}",
+            corner, f"{len(samples)} of {len(every)}", f"{errors:.0f}",
             f"{duty.min():.2f}", f"{duty.max():.2f}",
             f"{swing.min():.0f}", f"{swing.max():.0f}",
             f"{swing.mean():.0f}", f"{swing.std(ddof=1):.1f}", f"{swing.mean() - 3 * swing.std(ddof=1):.0f}",
@@ -155,6 +181,8 @@ def main(paths):
               tail_rows(runs, LOCKED + CROSSINGS)),
     ]
     mismatch = [row for folder in folders for row in mismatch_rows(folder)]
+    failed = failures(runs) + [run[FAILED] for folder in folders for every in sample_figures(folder).values()
+                               for run in every if FAILED in run]
     if mismatch:
         parts += [
             "Mismatch at the slow corners, 5 mVpp",
@@ -163,6 +191,8 @@ def main(paths):
             table(["Corner", "Samples", "Most errors", "Duty low (%)", "Duty high (%)", "Swing low",
                    "Swing high", "Swing mean", "Swing sigma", "Mean - 3 sigma"], mismatch),
         ]
+    if failed:
+        parts += ["Runs that failed", "----------------", ""] + [f"- {line}" for line in failed] + [""]
     (ROOT / "doc" / "corners_table.rst").write_text("\n".join(parts))
 
 
