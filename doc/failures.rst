@@ -405,3 +405,23 @@ Cause
 Fix
    The recovery run starts every node of the model at zero (uic), so the filter holds no
    correction, the worst case after a long loud input.
+
+Filter search at the slow corners under mismatch
+------------------------------------------------
+
+Symptom
+   After S1's pair was lengthened, two of the 24 mismatch eyes of `make mismatch` (ss_cold
+   sample 9, ss_hot sample 12, both at 5 mVpp) stopped with "the filter search did not settle
+   in 8 trials", and the crossed corner at ss MOS, wcs, 1.32 V and -20 C failed its eye's
+   operating point with "timestep too small".
+
+Cause
+   In both samples the filter's equilibrium lies where the chain output only just toggles, and
+   the search's secant kept one end of its bracket fixed while the other crept towards the
+   root, 0.02 to 0.05 mV a trial. The crossed corner's operating point under the filter's .ic
+   lost its pivot in the filter legs, as the ac bench's did at ff_cold.
+
+Fix
+   The search halves the error at the fixed end whenever the same end moves twice running
+   (the Illinois rule), and the eye's decks set pivrel = 0.1. The eye at tt gives the same
+   figures as before, and the crossed corner passes data.
