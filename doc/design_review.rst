@@ -228,13 +228,13 @@ amplifier with la_core from its layout (the project's extraction, see the README
      - serious
      - Confirmed: at ss_cold the mean less three sigma was 341 mVppd over twelve samples.
        Both beta multipliers are now eight reference currents wide and the buffer's replica
-       four fingers wide. The swing at ss_cold now spans 454 to 550 mVppd, with a mean less
-       three sigma of 407 mVppd, and the duty stays within 48.6 to 51.3 % at both slow
+       four fingers wide. The swing at ss_cold now spans 453 to 542 mVppd, with a mean less
+       three sigma of 410 mVppd, and the duty stays within 49.15 to 50.33 % at both slow
        corners.
      - ``make mismatch`` (doc/corners.rst)
    * - C1
      - Crossings of process, supply, temperature and passives beyond the locked corners.
      - moderate
-     - Every row holds at eight crossings on the schematic; the worst bandwidth there is
-       1130 MHz.
+     - Every row holds at eight crossings with la_core extracted; the worst bandwidth there
+       is 1071 MHz and the lowest gain 46.5 dB.
      - ``make corners`` (doc/corners.rst)
