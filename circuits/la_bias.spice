@@ -20,7 +20,7 @@ xrs source vss vss rsil w=1u l=25.3u ; 183 ohm, 0.47 ma in m1 at tt, at the widt
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 0.59 V source-gate at ss, -20 c
 xm4 d2 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; equal to m3
-xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 61 ua at tt
+xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 59 ua at tt
 
 * tail reference
 xref nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=1 ; one tail finger

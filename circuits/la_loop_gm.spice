@@ -2,7 +2,7 @@
 * preamp
 xm1 pn gp ptail vss sg13_lv_nmos w=128u l=1.5u ng=16 ; 192 um2 for 0.4 mv of offset sigma, weak inversion for gain
 xm2 pp gn ptail vss sg13_lv_nmos w=128u l=1.5u ng=16 ; equal to xm1
-xmt1 ptail nbias vss vss sg13_lv_nmos w=40u l=1u ng=2 ; two tail fingers, 125 ua
+xmt1 ptail nbias vss vss sg13_lv_nmos w=40u l=1u ng=2 ; two tail fingers, 118 ua at tt
 
 * loads
 xrp vdd pp vss rsil w=0.5u l=295u ; 4 kohm, 0.25 v drop, so the output tail stays 0.16 v clear of saturation at 1.08 v

@@ -1,5 +1,5 @@
 .subckt la_stage vdd vss inp inn outp outn nbias units=1
-* input pair, 125 ua per 8 um at l = 0.13 um like the bias m1, so gm tracks 1/r_s
+* input pair, at the bias m1's current density and length (118 ua per 8 um at tt), so gm tracks 1/r_s
 xm1 outn inp tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
 xm2 outp inn tail vss sg13_lv_nmos w={8u*units} l=0.13u ng={4*units}
 
@@ -14,7 +14,7 @@ xnn inn outn cap_cmim w=3.5u l=3.5u
 xrp vdd outp vss rsil w={0.25u*units} l=77.5u
 xrn vdd outn vss rsil w={0.25u*units} l=77.5u
 
-* tail, 62.5 ua fingers of the bias reference, 20 um wide: the tail node sits near
+* tail, fingers of the bias reference (59 ua at tt), 20 um wide: the tail node sits near
 * 0.18 v at ss, -20 c and 1.08 v, where a narrower finger leaves saturation
 xmt tail nbias vss vss sg13_lv_nmos w={80u*units} l=1u ng={4*units}
 .ends la_stage
