@@ -6,7 +6,8 @@ CORNER ?= tt
 VIN ?= 5
 JOBS ?= 6
 
-.PHONY: setup eye test pytest signoff pattern corners mismatch corners-table layout picture extract model model-records plots results clean
+
+.PHONY: setup eye test pytest signoff wiring pattern corners mismatch corners-table layout picture extract model model-records plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,7 +18,7 @@ eye: setup extract
 	EYE_PLOT_DIR=$(CURDIR)/build/eye signoff sim $(CONFIG) eye --corner $(CORNER) --at vin_mvpp=$(VIN) --samples 0 \
 		| tee build/eye/figures.txt
 
-test: pytest signoff
+test: pytest wiring signoff
 
 pytest: setup extract model
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +61,13 @@ layout:
 
 picture: layout
 	$(KLAYOUT) -r layout/plot.py
+
+# la_core's cuts and straps against the kit's current-density rule and its resistors, with the
+# branch currents of the closed-loop operating point at ff_cold
+wiring: layout
+	mkdir -p build/wiring
+	signoff sim layout/currents.toml currents --corner ff_cold --schematic --out build/wiring/run > build/wiring/currents.txt
+	$(PYTHON) layout/wiring.py build/layout/la_core.gds build/wiring/currents.txt circuits/la_core.spice -v
 
 # the netlist that every deck simulates: Magic's extraction with each device's fingers merged
 extract: layout
