@@ -7,7 +7,7 @@ VIN ?= 5
 JOBS ?= 6
 
 
-.PHONY: setup eye test pytest signoff wiring pattern corners mismatch corners-table layout picture extract model model-records plots results clean
+.PHONY: setup eye test pytest bench-tests signoff wiring pattern corners mismatch corners-table layout picture extract model model-records plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,7 +21,12 @@ eye: setup extract
 test: pytest wiring signoff
 
 pytest: setup extract model
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not eyes" tests
+
+# the eye bench's own tests (an input offset seen by the filter search), four whole-amplifier
+# eyes that repeat what the sign-off runs, outside CI
+bench-tests: setup extract model
+	$(PYTHON) -m pytest -q -m eyes tests
 
 signoff: extract model
 	mkdir -p build/signoff

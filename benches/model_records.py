@@ -28,6 +28,10 @@ DUTY_MEASURED_BITS = 8 * 127
 # output's average ignores offset entirely, so this is the worst case of the step.
 LOUD_MVPP, QUIET_MVPP = 600, 5
 LOUD_BITS, QUIET_BITS = 2000, 80000
+
+# the same loud start, then no data at all: the output sits on the rail that the offset picks
+# until the filter has slewed, and only then can the loss-of-signal detector see silence
+SILENT_BITS = 80000
 WINDOW_BITS = 127
 WINDOW_STEP_BITS = 32
 
@@ -108,8 +112,33 @@ def recovery(setup, values, share):
             held = None
     if held is None:
         raise MeasurementError(f"the duty never holds 45 to 55 % in the {QUIET_BITS} bits after the step")
-    return {"recovery_bit_errors": errors, "recovery_us": (held - step) * 1e6,
-            "recovery_duty_pct": figure}
+    figures = {"recovery_bit_errors": errors, "recovery_us": (held - step) * 1e6, "recovery_duty_pct": figure}
+    figures.update(silence(setup, values, share))
+    return figures
+
+
+def silence(setup, values, share):
+    """Time from the end of a loud input until the output leaves its rail, with no data after it."""
+    unit_interval = 1 / model.RATE
+    period = prbs.prbs7()
+    count = LOUD_BITS + SILENT_BITS
+    bits = period[np.arange(count) % len(period)]
+    amplitude = np.where(np.arange(count) < LOUD_BITS, LOUD_MVPP * 1e-3 / share, 0.0)
+    levels = np.where(bits != 0, amplitude / 2, -amplitude / 2)
+    time, output, lead = model.model_transient(setup, offset_values(values, OFFSET_MV), levels, unit_interval,
+                                               "silence", at_rest=True)
+    step = lead + LOUD_BITS * unit_interval
+
+    # the rail is the loud part's limited level; the output has left it once it stays under half of it
+    loud = (time > step - 127 * unit_interval) & (time < step)
+    rail = np.median(np.abs(output[loud]))
+    after = time > step
+    away = np.abs(output[after]) < rail / 2
+    if not away[-1]:
+        raise MeasurementError(f"the output is still on its rail {SILENT_BITS} bits after the input stops")
+    last_on_rail = np.flatnonzero(~away)
+    leave = time[after][last_on_rail[-1] + 1] if last_on_rail.size else time[after][0]
+    return {"silence_rail_mv": rail * 1e3, "silence_us": (leave - step) * 1e6}
 
 
 def eyes(setup, values, share):

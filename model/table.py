@@ -112,6 +112,22 @@ def main():
     text += [table(["Corner", "Bits in error", "Recovery (us)"], rows), ""]
 
     text += [
+        "Silence after a loud input",
+        "--------------------------",
+        "",
+        f"The same run, with the input stopping after {model_records.LOUD_MVPP} mVpp in place of the step. The",
+        "output then sits on the rail that the offset picks, which the loss-of-signal detector reads as",
+        "signal, until the filter has slewed. The time runs from the end of the input until the output",
+        "stays under half of its rail.",
+        "",
+    ]
+    rows = []
+    for corner in CORNERS:
+        figures = runs.get(("model_recovery", corner), {})
+        rows.append([corner, f"{figures['silence_us']:.1f}" if "silence_us" in figures else "failed"])
+    text += [table(["Corner", "Off the rail (us)"], rows), ""]
+
+    text += [
         "PRBS15 eyes",
         "-----------",
         "",

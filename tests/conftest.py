@@ -16,6 +16,11 @@ for folder in (ROOT, TESTS):
 from cases import decks  # noqa: E402
 
 UNIT_INTERVAL = 800e-12
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "eyes: whole-amplifier eye runs, outside CI (make bench-tests)")
+
 PRBS_DELAY = 2.4 * UNIT_INTERVAL
 
 

@@ -98,18 +98,21 @@ def eye_figures(eye_runs, name):
     return {key: float(value) for key, value in re.findall(r"(\w+)=([-\d.e+]+)", match.group(1))}
 
 
+@pytest.mark.eyes
 def test_input_offset_moves_duty_after_the_filter_search(eye_runs):
     balanced = eye_figures(eye_runs, "balanced")["duty_pct"]
     offset = eye_figures(eye_runs, "offset")["duty_pct"]
     assert offset - balanced > 0.5
 
 
+@pytest.mark.eyes
 def test_offset_within_range_settles_at_a_small_input(eye_runs):
     figures = eye_figures(eye_runs, "offset_small_input")
     assert figures["bit_errors"] == 0
     assert 45 < figures["duty_pct"] < 55
 
 
+@pytest.mark.eyes
 def test_offset_beyond_range_reads_as_bit_errors(eye_runs):
     figures = eye_figures(eye_runs, "beyond_range")
     assert figures["bit_errors"] > 30
