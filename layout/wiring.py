@@ -46,6 +46,7 @@ CLUSTER_UM = 0.3
 RESISTOR_SHARE = 0.01
 SECTION_STEP_UM = 0.25
 SECTION_REACH_UM = 1.0
+RAIL_MARGIN_UM = 1.0
 
 
 class WiringError(Exception):
@@ -304,11 +305,16 @@ def check_rail(cell, graph, whole, failures):
     if straps.is_empty():
         failures.append(f"{name}: no strap of Metal2 or above to carry {whole:.3g} mA")
         return None
-    frame = cell.top.bbox()
+    frame, span = cell.top.bbox(), straps.bbox()
     along_x = frame.width() >= frame.height()
     reach = int(round(SECTION_REACH_UM / cell.dbu))
     step = int(round(SECTION_STEP_UM / cell.dbu))
-    start, stop = (frame.left, frame.right) if along_x else (frame.bottom, frame.top)
+    start, stop = (span.left, span.right) if along_x else (span.bottom, span.top)
+    ends = (frame.left, frame.right) if along_x else (frame.bottom, frame.top)
+    margin = int(round(RAIL_MARGIN_UM / cell.dbu))
+    if start > ends[0] + margin or stop < ends[1] - margin:
+        failures.append(f"{name}: the rail runs from {cell.um(start):.2f} to {cell.um(stop):.2f} um, "
+                        f"short of the cell's ends at {cell.um(ends[0]):.2f} and {cell.um(ends[1]):.2f} um")
     weakest = None
     for at in range(start + reach, stop - reach + 1, step):
         carried = 0.0
