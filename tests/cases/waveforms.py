@@ -117,3 +117,39 @@ def closed_loop(freq, dc_gain, tau, forward_gain, high_pole_hz):
 def closed_loop_f_low(dc_gain, tau):
     """Half-power frequency (Hz) of (1 + s tau) / (1 + L0 + s tau)."""
     return np.sqrt((1 + dc_gain) ** 2 - 2) / (2 * np.pi * tau)
+
+
+def swept_prbs7(unit_interval, low, high, ramp_periods, hold_periods, samples_per_ui=8):
+    """Periodic PRBS7 (s, V) whose peak amplitude ramps linearly from low to high, holds, and ramps back.
+
+    Returns time, voltage, the times at which the amplitude passes a level on the way up and on
+    the way down, as a function of the level, and the (start, stop) of the hold.
+    """
+    period = 127 * unit_interval
+    periods = 2 * ramp_periods + hold_periods
+    time, unit = nrz(np.tile(prbs.prbs7(), periods), unit_interval, amplitude=2.0,
+                     samples_per_ui=samples_per_ui, tail_bits=0)
+    corners = np.array([0.0, ramp_periods, ramp_periods + hold_periods, periods]) * period
+    levels = [low, high, high, low]
+
+    def passing(level):
+        return (
+            float(np.interp(level, levels[:2], corners[:2])),
+            float(np.interp(-level, [-high, -low], corners[2:])),
+        )
+
+    return time, unit * np.interp(time, corners, levels), passing, (corners[1], corners[2])
+
+
+def logic(time, crossings, first_high, high=1.2, edge_time=1e-9):
+    """Logic waveform (V) between 0 and high, switching with linear edges centred on each crossing."""
+    times, values = [time[0]], [high if first_high else 0.0]
+    level = values[0]
+    for crossing in crossings:
+        times += [crossing - edge_time / 2, crossing + edge_time / 2]
+        values += [level, high - level]
+        level = high - level
+    times.append(time[-1])
+    values.append(level)
+    return np.interp(time, times, values)
+
