@@ -60,6 +60,31 @@ def test_onset_pattern_is_up_to_date(tmp_path):
     assert max(abs(levels)) == pytest.approx(0.6 / 2)
 
 
+def test_los_sweep_is_up_to_date(tmp_path):
+    sys.path.insert(0, str(BENCHES))
+    import los_sweep
+
+    committed = (BENCHES / "los_sweep.inc").read_text()
+    original = los_sweep.OUTPUT
+    try:
+        los_sweep.OUTPUT = tmp_path / "los_sweep.inc"
+        los_sweep.main()
+        assert los_sweep.OUTPUT.read_text() == committed
+    finally:
+        los_sweep.OUTPUT = original
+
+
+def test_los_sweep_holds_full_drive_for_the_envelope():
+    sys.path.insert(0, str(BENCHES))
+    import los_sweep
+
+    start, stop = los_sweep.segments()["full"]
+    assert stop - start > 2 * los_sweep.PERIOD_BITS * los_sweep.UNIT_INTERVAL
+    times, values = los_sweep.pattern()
+    assert times[-1] == pytest.approx(los_sweep.PERIOD_BITS * los_sweep.UNIT_INTERVAL)
+    assert values[0] == values[-1]
+
+
 # offset seen by the eye bench
 
 # corner, amplitude (mVpp) and input offset (mV) of each eye run; all start at once
