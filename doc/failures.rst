@@ -425,3 +425,102 @@ Fix
    The search halves the error at the fixed end whenever the same end moves twice running
    (the Illinois rule), and the eye's decks set pivrel = 0.1. The eye at tt gives the same
    figures as before, and the crossed corner passes data.
+
+Reference copy of nbuf
+----------------------
+
+Symptom
+   A 10 um copy of the buffer's tail on nbuf carried 26 uA, 0.77 of half a 20 um tail finger,
+   and a 5 um copy 0.58 of a quarter (op at tt, drains at the tail's 0.39 V).
+
+Cause
+   nbuf sits near 0.32 V, close to threshold, where the narrow-width effect of the lv NMOS
+   moves the current of a narrower finger well away from its share.
+
+Fix
+   la_los's reference current runs in one finger of the tail's own width and length, whose
+   drain an output-pair finger holds near the tail's. It carries 0.993 to 1.000 of a tail
+   finger's current at the five corners.
+
+Loss-of-signal bench run time
+-----------------------------
+
+Symptom
+   The first sweep deck took 172 s of CPU for 5.9 us, and a 2 us trial 230 s.
+
+Cause
+   la_bias's 35 devices took about 70 % of each time step, against 30 % for la_buffer and
+   la_los together. The no-data noise came from a trrandom source, whose value changes put a
+   breakpoint every 0.4 ns for the whole run and held the step near 30 points a nanosecond.
+
+Fix
+   The deck finds nbuf from la_bias in an operating point and swaps la_bias for a source at
+   that value (.if on a parameter, alterparam and reset) before the transient. The noise is a
+   PWL over the no-data stretch only. The run fell to about 12 points a nanosecond and the
+   transient to a third of its cost per step.
+
+Trip points lagging the sweep
+-----------------------------
+
+Symptom
+   At tt, a sweep whose slow ramps took 1.2 us read 0.816 for the deassert fraction and one
+   with 3.6 us ramps 0.790, 0.29 dB apart, where the filter's 140 ns time constant predicted
+   about 0.1 dB between them.
+
+Cause
+   Each slow ramp began straight after a fast step of about 20 dB/us, whose lag of more than
+   2 dB in the filter had not died away when the trip came.
+
+Fix
+   Every slow ramp starts after a 0.6 us hold and covers 0.6 dB of output at about
+   0.55 dB/us. Its ends are the inputs at which a DC sweep of the same circuit reaches the
+   static trip's output times a ratio for the detector's reading of data, so the buffer's
+   compression at each corner is read from the sweep. The post script fails a run whose edge
+   falls outside its slow ramp.
+
+Stalled hysteresis loop at ss_cold
+----------------------------------
+
+Symptom
+   At ss_cold the deassert first fell after the slow ramp had ended, and with the ramp moved
+   it read 0.93 of the limited swing against about 0.8 at tt. For about 1 us before the edge
+   the comparator's second-stage output sat at 0.3 to 0.44 V and the reference follower's gate
+   wandered by 9 mV, while los stayed high.
+
+Cause
+   The upper tap's switch took its gate from the second stage, which at ss_cold has too little
+   gain to leave mid-rail. The switch then half opened, its gate charge kicked the reference
+   up as the comparison tipped, and the loop never regenerated.
+
+Fix
+   The switches take rail-to-rail drive from two inverters after the second stage, and the
+   first stage's NMOS devices are 2 um long. With the chatter below fixed, the deassert
+   fraction at ss_cold fell to 0.84.
+
+Chatter at the deassert
+-----------------------
+
+Symptom
+   With buffered switch drive, los fell, rose and fell again within 6 ns at the deassert at
+   ss_cold, and the sweep measurement failed on three edges.
+
+Cause
+   The reference follower's gate carried only its own and the switches' capacitance, about
+   10 fF, so the charge of the switch that opens first lifted it by tens of millivolts before
+   the other switch closed, enough to undo the comparison.
+
+Fix
+   A 0.3 pF cap_cmim holds the gate. The kick is now under 1 mV and los switches once.
+
+Load sense of the loss-of-signal bench
+--------------------------------------
+
+Symptom
+   With zero-volt sources between the buffer outputs and la_los, to read its load, the
+   transient stopped at 4.8 ns with "timestep too small" on one of them.
+
+Cause
+   Not found. The same deck ran with the sources replaced by resistors.
+
+Fix
+   The load is read across 1 ohm resistors, which add nothing the detector can see.

@@ -42,6 +42,46 @@ la_buffer are schematics; the worst is over the five corners of the locked limit
 | Model against transistors, -3 dB bandwidth | 15 % or less | 0.8 % | 7.8 %, ss_hot |
 | Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.58 mVpp | 1.81 mVpp, ss_hot |
 
+## Loss-of-signal detector
+
+la_los (`circuits/la_los.spice`) watches the buffer outputs and holds los high while the signal
+is lost. Two NMOS followers on outp and outn share a source node that follows the higher output,
+and 162 kohm of rhigh with 0.73 pF of cap_cmim averages it with a time constant near 140 ns. A
+third follower takes one of two taps of a reference string: one finger of the buffer's tail on
+nbuf, with its drain held near the tail's, draws its current through rppd from vdd. The taps
+therefore sit above the output common mode by the buffer's load drop less a copy of it, a fixed
+fraction of the limited swing over process and temperature. A two-stage PMOS-input comparator
+sets los through three inverters, and los selects the tap, so the trip level is higher while the
+signal is lost. los never squelches the output, since the detector reads the output. The cell
+draws 0.09 to 0.14 mA and puts 6 to 7 fF on each output. It is not yet instantiated in
+telmar_limit.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | as the macro's |
+| outp, outn | input | the buffer outputs |
+| nbuf | input | la_bias's buffer tail bias |
+| los | output | CMOS, high while the signal is lost |
+
+The `los` bench drives la_buffer, biased by la_bias, from a stand-in for S6 (PRBS7 at
+1.25 Gb/s behind S6's rsil loads) into the usual 100 ohm and 0.3 pF a side, with la_los on the
+outputs. After 0.5 us with no data, 44 mV of static offset and 33 mV rms of noise at the output,
+the amplitude rises slowly through the deassert level to full drive and falls slowly through the
+assert level. A DC sweep of the same circuit places the slow parts, and the post script measures
+the output's peak-to-peak over 127-bit windows and the amplitude at each los edge. The limited
+swing is the amplitude at full drive. A run takes about 85 s of CPU.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Assert, fraction of the limited swing | 0.55 or more | 0.613 | 0.626 | 0.651 | 0.594 | 0.582 |
+| Deassert, fraction of the limited swing | 0.9 or less | 0.813 | 0.855 | 0.857 | 0.777 | 0.784 |
+| Hysteresis | 2 to 6 dB | 2.45 | 2.71 | 2.39 | 2.34 | 2.59 |
+| Supply current | 0.4 mA or less | 0.112 | 0.106 | 0.087 | 0.119 | 0.142 |
+
+The ramps move the output by about 0.55 dB/us, which lags each trip point by about 0.1 dB and
+adds about 0.2 dB to the hysteresis, as the planted fault `tests/faults/los_no_hysteresis.patch`
+shows: with the tap held, the hysteresis reads 0.24 dB.
+
 ## Layout
 
 la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
@@ -135,8 +175,8 @@ make test
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
-| `benches/` | ngspice decks, and the eye, onset and model scripts |
-| `measure/` | raw-file reader and the eye, onset, loop and response measurements |
+| `benches/` | ngspice decks, and the eye, onset, loss-of-signal and model scripts |
+| `measure/` | raw-file reader and the eye, onset, loop, response and loss-of-signal measurements |
 | `model/` | the Verilog-A model, the configuration of its records and the generator of their table |
 | `tests/` | tests of the measurements on known waveforms, and of the benches |
 | `layout/` | la_core's layout script, its picture and the finger merge of its extraction |
