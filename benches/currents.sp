@@ -6,12 +6,13 @@ vcm cm 0 {vdd-0.2}
 rsp cm inp 50
 rsn cm inn 50
 
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 vdd vdd 0 {vdd}
 
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 .control
 op

@@ -32,11 +32,12 @@ vdp dp cm {positive}
 vdn dn cm {negative}
 rsp dp inp 50
 rsn dn inn 50
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 {initial}
 * the filter legs' inner nodes can lose their pivot in the operating point under an .ic
 .options method=gear reltol=1e-4 pivrel=0.1

@@ -8,23 +8,25 @@ edn dn cm dp cm -1
 rsp dp inp 50
 rsn dn inn 50
 
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 vdd vdd 0 {vdd}
 
 * load
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 * a second copy of the macro's blocks and wiring, with the loop broken for ac between
 * the filter outputs (fp, fn) and the transconductor inputs (gp, gn)
-xopen vdd 0 pinp pinn poutp poutn fp fn gp gn telmar_limit_blocks
+xopen vdd 0 pinp pinn poutp poutn plos fp fn gp gn telmar_limit_blocks
 
 rpsp cm pinp 50
 rpsn cm pinn 50
 rpload poutp poutn 100
 cpp poutp 0 0.3p
 cpn poutn 0 0.3p
+cplos plos 0 50f
 
 * closed for dc, driven for ac
 lbreakp fp gp 1e12
@@ -35,12 +37,13 @@ vdrivep drivep 0 dc 0 ac 0.5
 vdriven driven 0 dc 0 ac 0.5 180
 
 * the filter keeps its real load, the transconductor input of a third copy
-xload vdd 0 lpinp lpinn lpoutp lpoutn lfp lfn fp fn telmar_limit_blocks
+xload vdd 0 lpinp lpinn lpoutp lpoutn llos lfp lfn fp fn telmar_limit_blocks
 rlpp cm lpinp 50
 rlpn cm lpinn 50
 rlpload lpoutp lpoutn 100
 clpp lpoutp 0 0.3p
 clpn lpoutn 0 0.3p
+cllos llos 0 50f
 
 .save v(dp) v(dn) v(outp) v(outn) v(fp) v(fn) v(gp) v(gn) v(pinp) v(pinn)
 

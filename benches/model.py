@@ -47,8 +47,9 @@ CHAIN = """* chain: stage gains, poles and swings in place
 
 vdd vdd 0 {vdd}
 {driver}
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 {load}
+clos los 0 50f
 * at ff_cold the filter legs' inner nodes lose their pivot at some frequencies, and the ac
 * solution jumps by 20 db at those points; a larger relative pivot keeps them
 .options method=gear reltol=1e-4 pivrel=0.1
@@ -78,15 +79,17 @@ vdd vdd 0 {vdd}
 vref ref 0 {common}
 rrp ref rinp 50
 rrn ref rinn 50
-xref vdd 0 rinp rinn routp routn telmar_limit
+xref vdd 0 rinp rinn routp routn rlos telmar_limit
 rrload routp routn 100
+crlos rlos 0 50f
 
 * pins held, loop open
 vpins pins 0 {common}
 vip inp pins dc 0
 vin inn pins dc 0
-xdut vdd 0 inp inn outp outn fp fn gp gn telmar_limit_blocks
+xdut vdd 0 inp inn outp outn los fp fn gp gn telmar_limit_blocks
 {load}
+clos los 0 50f
 vgate gate 0 dc {common}
 vgp gp gate dc 0
 egn gn gate gp gate -1

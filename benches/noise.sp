@@ -9,13 +9,14 @@ edn dn cm dp cm -1
 rsp dp inp 50 noisy=0
 rsn dn inn 50 noisy=0
 
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 vdd vdd 0 {vdd}
 
 * load
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 .control
 * at ff_cold the first operating point loses a pivot in the filter's leg n, and the noise

@@ -11,13 +11,14 @@ rsn dn inn 50
 
 * the macro's blocks and wiring, with the filter outputs (fp, fn) apart from the
 * transconductor inputs (gp, gn), so that the link can be sensed and moved to a hold source
-xblocks vdd 0 inp inn outp outn fp fn gp gn telmar_limit_blocks
+xblocks vdd 0 inp inn outp outn los fp fn gp gn telmar_limit_blocks
 vdd vdd 0 {vdd}
 
 * load
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 * link from the filter, closed
 vsensep fp linkp 0

@@ -10,13 +10,14 @@ edn dn cm pattern 0 {-scale}
 rsp dp inp 50
 rsn dn inn 50
 
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 vdd vdd 0 {vdd}
 
 * load
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 .options method=gear reltol=1e-4
 .save v(inp) v(inn) v(outp) v(outn)

@@ -6,13 +6,14 @@ vcm cm 0 {vdd-0.2}
 rsp cm inp 50
 rsn cm inn 50
 
-xdut vdd 0 inp inn outp outn telmar_limit
+xdut vdd 0 inp inn outp outn los telmar_limit
 vdd vdd 0 {vdd}
 
 * load
 rload outp outn 100
 clp outp 0 0.3p
 cln outn 0 0.3p
+clos los 0 50f
 
 .control
 op
