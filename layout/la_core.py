@@ -1,3 +1,4 @@
+import math
 import os
 
 import klayout.db as db
@@ -12,6 +13,38 @@ TEXT = {level: (number, 25) for level, (number, _) in METAL.items()}
 RING = 0.6
 LINE = 0.2
 TAIL_FINGER = 20.0
+
+# la_core's branch currents in mA at ff_cold (layout/currents.toml), rounded up: the largest
+# branch of each supply and the whole, which reaches the rails from both ends of the cell
+VDD = (0.77, 8.73)
+VSS = (1.41, 10.03)
+
+
+# lifetime limits for 11 years at 105 C, SG13G2 Process Specification section 2.15: 0.4 mA a cut
+# of Via1 to Via4, and a width of Metal1 or of Metal2 to Metal5 rounded up to 0.05 um
+def cuts_for(current):
+    return max(1, math.ceil(current / 0.4))
+
+
+def width_for(current, level):
+    if level == 1:
+        width = current if current > 0.36 else 0.16
+    else:
+        width = current / 2 if current > 0.6 else 0.2
+    return math.ceil(round(width / 0.05, 6)) * 0.05
+
+
+VDD_RAIL = width_for(VDD[1] / 2, 2)
+VSS_RAIL = width_for(VSS[1] / 2, 2)
+
+
+# length of a row of count cuts with its enclosure, and the count that fits a length
+def span(count, space=0.22):
+    return count * 0.19 + (count - 1) * space + 0.1
+
+
+def fit(length, space=0.22):
+    return int((length - 0.1 + space) / (0.19 + space) + 1e-6)
 
 
 def snap(value):
@@ -45,7 +78,7 @@ class Sheet:
     def vline(self, level, x, y1, y2, width=LINE):
         self.box(METAL[level], x - width / 2, y1, x + width / 2, y2)
 
-    # a stack of vias; bare names the metals where the stack lands on a line, which needs no pad
+    # a stack of single vias; bare names the metals where the stack lands on a line, which needs no pad
     def via(self, lower, upper, x, y, bare=()):
         for level in range(lower, upper):
             cut = 0.19 if level < 5 else 0.42
@@ -53,6 +86,42 @@ class Sheet:
             for metal in (level, level + 1):
                 if metal not in bare:
                     self.box(METAL[metal], *pad(metal, level, metal in (lower, upper), x, y))
+
+    # an array of Via1 to Via4 cuts centred on x, y with its metal on both sides. Arrays larger
+    # than three by three need 0.29 um between their rows (V1.b1).
+    def cuts(self, level, x, y, columns, rows, margin=(0.05, 0.05), least=0.0):
+        rise = 0.29 if columns > 3 and rows > 3 else 0.22
+        width, height = span(columns) - 0.1, span(rows, rise) - 0.1
+        left, bottom = x - width / 2, y - height / 2
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = left + i * 0.41, bottom + j * (0.19 + rise)
+                self.box(CUT[level], cx, cy, cx + 0.19, cy + 0.19)
+        # a lone cut's pad grows to 0.4 um square for the least metal area
+        mx, my = margin
+        if (width + 2 * mx) * (height + 2 * my) < 0.144:
+            least = max(least, 0.4)
+        mx, my = max(mx, (least - width) / 2), max(my, (least - height) / 2)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], left - mx, bottom - my, left + width + mx, bottom + height + my)
+
+    # the largest array that a box holds, with the box drawn on both metals
+    def fill(self, level, x1, y1, x2, y2):
+        columns, rows = fit(x2 - x1), fit(y2 - y1)
+        if columns > 3 and rows > 3:
+            rows = fit(y2 - y1, 0.29)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x1, y1, x2, y2)
+        self.cuts(level, (x1 + x2) / 2, (y1 + y2) / 2, columns, rows)
+
+    # the metal1 of an rsil head stays inside the PCell's outline, 0.53 um of extension block past
+    # the body and 0.18 um to each side, until it widens into the pad beyond: returns the pad
+    def head(self, x, end, out, resistor_width, pad_width, pad_height):
+        narrow = min(pad_width, resistor_width + 0.36) / 2
+        self.box(METAL[1], x - narrow, end + out * 0.07, x + narrow, end + out * 0.53)
+        near, far = end + out * 0.53, end + out * (0.53 + pad_height)
+        self.box(METAL[1], x - pad_width / 2, near, x + pad_width / 2, far)
+        return x - pad_width / 2, min(near, far), x + pad_width / 2, max(near, far)
 
     def label(self, level, text, x, y):
         self.cell.shapes(self.layout.layer(*TEXT[level])).insert(db.DText(text, snap(x), snap(y)))
@@ -98,51 +167,51 @@ class Row:
             self.strips[outer] = net
             gate = origin + 0.34
             self.bars.append((min(outer - 0.15, gate), max(outer + 0.15, gate + length), outer, net, True))
-        self.right = right + pitch + 0.30
+        self.right = right + pitch + 0.3
         self.centre = (self.left + self.right) / 2
 
     # a poly bar over the two gates of each unit, below or above the row as sides gives for its net,
-    # with a contact in line with the drain; a dummy's bar is contacted over its outer strip
-    def gates(self, sides, connect):
+    # with a contact in line with the drain; a dummy's bar lies below the row, contacted over its
+    # outer strip
+    def gates(self, sides, connect, tie):
         sheet = self.sheet
         for left, right, x, net, dummy in self.bars:
-            side = sides[net] if net in sides else ("below" if x < self.centre else "above")
+            side = "below" if dummy else sides[net]
             if side == "below":
-                low, high, y, edge = self.bottom - 0.52, self.bottom - 0.18, self.bottom - 0.35, self.bottom
+                low, high, y = self.bottom - 0.52, self.bottom - 0.18, self.bottom - 0.35
             else:
-                low, high, y, edge = self.top + 0.18, self.top + 0.52, self.top + 0.35, self.top
+                low, high, y = self.top + 0.18, self.top + 0.52, self.top + 0.35
             sheet.box(POLY, left, low, right, high)
             sheet.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
             sheet.box(METAL[1], x - 0.155, y - 0.155, x + 0.155, y + 0.155)
-            if dummy:
-                sheet.box(METAL[1], x - 0.08, min(y, edge), x + 0.08, max(y, edge))
-            else:
-                connect(net, x, y)
+            (tie if dummy else connect)(net, x, y)
 
-    # drains reach their lines above or below the row: a via at that end of each drain strip, then metal2
-    def drain_stubs(self, lines):
+    # drains reach their lines above or below the row. The metal1 of each drain strip runs on past
+    # the row's end, no wider than the gap between the source strips allows while it is still inside
+    # the device's outline, then as a pad of the current's width with its via1 cuts, and metal2 leads
+    # to the line.
+    def drain_stubs(self, lines, current):
         sheet = self.sheet
+        count, wide = cuts_for(current), max(width_for(current, 1), 0.29)
+        wire = width_for(current, 2)
         reach = {}
         for x, net in self.drains:
-            end, sign = (self.top, -1) if lines[net] > self.top else (self.bottom, 1)
-            sheet.box(METAL[1], x - 0.105, end, x + 0.105, end + sign * 0.29)
-            sheet.box(CUT[1], x - 0.095, end + sign * 0.05, x + 0.095, end + sign * 0.24)
-            sheet.vline(2, x, min(end + sign * 0.29, lines[net] - 0.145), max(end + sign * 0.29, lines[net] + 0.145))
-            sheet.box(CUT[2], x - 0.095, lines[net] - 0.095, x + 0.095, lines[net] + 0.095)
+            end, out = (self.top, 1) if lines[net] > self.top else (self.bottom, -1)
+            neck = end + out * 0.18
+            middle = neck + out * max(span(count), wide) / 2
+            sheet.box(METAL[1], x - min(wide, 0.5) / 2, end, x + min(wide, 0.5) / 2, neck)
+            sheet.cuts(1, x, middle, 1, count, least=wide)
+            sheet.vline(2, x, min(middle, lines[net]), max(middle, lines[net]), wire)
+            sheet.cuts(2, x, lines[net], count, 1, least=wire)
             reach.setdefault(net, []).append(x)
         return reach
 
-    # metal2 lines across the fingers, met by the strips of their nets
-    def across(self, lines, columns="strips"):
-        sheet = self.sheet
+    # via1 columns where metal2 lines cross the strips of their nets
+    def across(self, lines, counts, columns="strips"):
         columns = self.strips.items() if columns == "strips" else self.drains
         for x, net in columns:
             if net in lines:
-                sheet.via(1, 2, x, lines[net])
-
-
-def over_lines(bottom, width, nets):
-    return {net: bottom + width * (2 * n + 1) / (2 * len(nets)) for n, net in enumerate(nets)}
+                self.sheet.cuts(1, x, lines[net], 1, counts[net], (0.01, 0.05))
 
 
 def ring(sheet, x1, y1, x2, y2, middle=()):
@@ -166,19 +235,25 @@ def ring(sheet, x1, y1, x2, y2, middle=()):
 
 # heights shared by the tiles: the tails sit in two rows, their gates facing the nbias line between
 # them, and every pair row is centred on one height above them, so that where fingers of two widths
-# meet the lines of both sides step by the same amount
+# meet the lines of both sides step by the same amount. The vss rail of each tail row lies at the
+# same height in every tile, and so does the vdd rail over the loads.
 class Frame:
     def __init__(self, specs):
         self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 1.5)
         self.nbias = self.tail_rows[0] + TAIL_FINGER + 0.75
         finger = max(spec["finger"] for spec in specs)
         self.centre = snap(self.tail_rows[1] + TAIL_FINGER + 0.6 + 2 * RING + 2.1 + finger / 2)
-        self.height = max(self.foot(spec) + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads")) + 2.0
-        self.vdd = self.height - 1.0
+        self.top = max(self.foot(spec) + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads"))
+        self.vdd = self.top + 0.3 + VDD_RAIL / 2
+        self.height = self.vdd + VDD_RAIL / 2 + 0.3
 
     def lines(self, finger):
         top, bottom = self.centre + finger / 2, self.centre - finger / 2
         return {"above": (top + 0.9, top + 2.1), "below": (bottom - 0.9, bottom - 2.1)}
+
+    def tail_lines(self, bottom, nets):
+        lines = {net: bottom + 6.5 + 12.0 * (n + 1) / (len(nets) + 1) for n, net in enumerate(nets)}
+        return {"vss": bottom + 3.0, **lines}
 
     # the ring's bars above and below the pair lie as far from its outer lines
     def ring_top(self, spec):
@@ -187,8 +262,9 @@ class Frame:
     def middle(self, spec):
         return self.lines(spec["finger"])["below"][1] - 1.4
 
+    # the loads' feet stand clear of the ring by their pads
     def foot(self, spec):
-        return self.ring_top(spec) + 1.5
+        return self.ring_top(spec) + 2.6
 
 
 # one tile: a common-centroid pair in a ptap ring with its tail below and its loads above. Unit A has
@@ -196,22 +272,27 @@ class Frame:
 # the drain line on its side. A tile's drain lines run on as the next tile's inputs and step in to
 # its gate lines, so that every line runs beside the line of the same sign on the other side of a
 # stage, as the neutralizing capacitors do, and the p and n sides mirror each other.
-def stage(layout, name, spec, frame, after=None):
+def stage(layout, name, spec, frame, inputs=LINE, after=None):
     sheet = Sheet(layout, name)
     finger, length, pattern, devices = spec["finger"], spec["length"], spec["pattern"], spec["devices"]
     first, second = devices["A"], devices["B"]
+    drain_current, source_current = spec["current"]
+    drain_width = max(width_for(drain_current, 3), LINE)
+    source_cuts, source_width = cuts_for(source_current), width_for(source_current, 2)
+    source_height = max(span(source_cuts), source_width, spec.get("source_line", 0.0))
     heights = frame.lines(finger)
     exits = frame.lines(after or finger)
     gate_lines = {first[1]: heights["below"][0], second[1]: heights["above"][0]}
     drain_lines = {first[0]: heights["above"][1], second[0]: heights["below"][1]}
     jog = RING + 1.0
     sources = sorted({device[2] for device in devices.values()})
-    start = jog + (1.0 if len(sources) > 1 else 1.6) + spec.get("margin", 0.0)
+    start = jog + (1.0 if len(sources) > 1 else 2.1) + spec.get("margin", 0.0)
     row = Row(sheet, start, frame.centre - finger / 2, pattern, devices, finger, length)
     ring_top = frame.ring_top(spec)
 
     # gates, drains and sources of the pair
     gate_ends = {}
+    source_lines = {net: row.bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
 
     def gate(net, x, y):
         sheet.via(1, 2, x, y)
@@ -219,22 +300,26 @@ def stage(layout, name, spec, frame, after=None):
         sheet.via(2, 3, x, gate_lines[net], bare={3})
         gate_ends[net] = max(gate_ends.get(net, x), x)
 
-    row.gates({first[1]: "below", second[1]: "above"}, gate)
-    drain_starts = {net: min(xs) for net, xs in row.drain_stubs(drain_lines).items()}
-    source_lines = {net: row.bottom + finger * (n + 1) / (len(sources) + 1) for n, net in enumerate(sources)}
-    row.across(source_lines)
+    # a dummy's gate joins its source line through a via1 and a metal2 strap of the line's width
+    def tie(net, x, y):
+        sheet.via(1, 2, x, y)
+        sheet.vline(2, x, y - 0.2, source_lines[net], max(source_width, 0.29))
+
+    row.gates({first[1]: "below", second[1]: "above"}, gate, tie)
+    drain_starts = {net: min(xs) for net, xs in row.drain_stubs(drain_lines, drain_current).items()}
+    row.across(source_lines, {net: fit(source_height) for net in sources})
     # a lone source net drops to its tail at the left end of the row, across both gate lines;
     # split sources drop at the right end, beside their degeneration resistor
     if len(sources) > 1:
         risers = {net: row.right + 0.6 + n * 1.0 for n, net in enumerate(sources)}
-        right_edge = max(risers.values())
+        right_edge = max(risers.values()) + source_width / 2
     else:
-        risers = {sources[0]: row.left - 0.8}
+        risers = {sources[0]: jog + 1.2}
         right_edge = row.right
     if spec.get("degeneration"):
-        resistor_width, resistor_length = spec["degeneration"]
-        resistor_x = right_edge + 1.2 + resistor_width / 2
-        right_edge = resistor_x + resistor_width / 2
+        resistor_width, resistor_length, resistor_pad = spec["degeneration"]
+        resistor_x = right_edge + 0.6 + resistor_pad / 2
+        right_edge = resistor_x + resistor_pad / 2
     tile = right_edge + 1.2 + RING + spec.get("right", 0.0)
     if spec.get("loads"):
         spots = load_spots(spec["loads"], right_edge + 0.6 if spec.get("loads_at") != "centre" else None, row.centre)
@@ -244,63 +329,78 @@ def stage(layout, name, spec, frame, after=None):
     turn = tile - RING - 0.6
     for side, gate_net, drain_net in (("above", second[1], first[0]), ("below", first[1], second[0])):
         entry, line = heights[side][1], gate_lines[gate_net]
-        sheet.hline(3, 0, jog + 0.1, entry)
-        sheet.vline(3, jog, min(entry, line) - 0.1, max(entry, line) + 0.1)
-        sheet.hline(3, jog - 0.1, gate_ends[gate_net] + 0.145, line)
+        sheet.hline(3, 0, jog + inputs / 2, entry, inputs)
+        sheet.vline(3, jog, min(entry, line) - inputs / 2, max(entry, line) + inputs / 2, inputs)
+        sheet.hline(3, jog - inputs / 2, gate_ends[gate_net] + 0.145, line, inputs)
         line, exit = drain_lines[drain_net], exits[side][1]
-        sheet.hline(3, drain_starts[drain_net] - 0.145, turn + 0.1, line)
-        sheet.vline(3, turn, min(line, exit) - 0.1, max(line, exit) + 0.1)
-        sheet.hline(3, turn - 0.1, tile, exit)
+        sheet.hline(3, drain_starts[drain_net] - 0.35, turn + drain_width / 2, line, drain_width)
+        sheet.vline(3, turn, min(line, exit) - drain_width / 2, max(line, exit) + drain_width / 2, drain_width)
+        sheet.hline(3, turn - drain_width / 2, tile, exit, drain_width)
 
-    # tail rows, gates facing the nbias line
+    # tail rows, gates facing the nbias line on metal4, each with the vss rail through the tile. The
+    # dummies' gates join the rail on metal2 from below their rows.
     tail_pattern, tail_devices = spec["tail"]
     tail_nets = sorted({device[0] for device in tail_devices.values()})
+    counts = {"vss": fit(VSS_RAIL), **{net: fit(source_height) for net in tail_nets}}
     rows = []
     for n, part in enumerate(tail_pattern):
         y = frame.tail_rows[n + 2 - len(tail_pattern)]
-        span = len(part) * 2 * 1.38 + 0.30 + 2 * 1.38
-        tail = Row(sheet, row.centre - span / 2, y, part, tail_devices, TAIL_FINGER, 1.0)
+        width = len(part) * 2 * 1.38 + 0.30 + 2 * 1.38
+        tail = Row(sheet, row.centre - width / 2, y, part, tail_devices, TAIL_FINGER, 1.0)
         side = "above" if y == frame.tail_rows[0] else "below"
-        tail.gates({"nbias": side, "vss": side}, lambda net, x, y: sheet.via(1, 2, x, y))
-        lines = over_lines(y, TAIL_FINGER, ["vss"] + tail_nets)
-        tail.across(lines)
-        tail.across(lines, "drains")
-        sheet.hline(2, RING / 2, tile - RING / 2, lines["vss"], 1.0)
-        sheet.via(1, 2, RING / 2, lines["vss"])
-        sheet.via(1, 2, tile - RING / 2, lines["vss"])
+        lines = frame.tail_lines(y, tail_nets)
+
+        def rail(net, x, y, height=lines["vss"]):
+            sheet.via(1, 2, x, y)
+            sheet.vline(2, x, y - 0.2, height, width_for(VSS[0], 2))
+
+        tail.gates({"nbias": side}, lambda net, x, y: sheet.via(1, 4, x, y), rail)
+        tail.across(lines, counts)
+        tail.across(lines, counts, "drains")
+        sheet.hline(2, 0, tile, lines["vss"], VSS_RAIL)
         for net in tail_nets:
-            sheet.hline(2, min(tail.left, risers[net] - 0.5), max(tail.right, risers[net] + 0.5), lines[net], 1.0)
+            reach = source_width / 2 + 0.3
+            sheet.hline(2, min(tail.left, risers[net] - reach), max(tail.right, risers[net] + reach), lines[net], source_height)
         rows.append(lines)
-    sheet.hline(2, 0, tile, frame.nbias, 1.1)
+    sheet.hline(4, 0, tile, frame.nbias, 1.1)
 
     # pair sources down to the tail drains, on metal4 past the lower drain line. The metal4 runs on
     # as far past the upper drain line, so that both drain lines cross the tail alike.
-    below, above = heights["below"][1] - 0.8, heights["above"][1] + 0.8
+    grid = (2, math.ceil(source_cuts / 2)) if source_cuts > 2 else (1, source_cuts)
+    half = span(source_cuts) / 2
+    below, above = heights["below"][1] - 0.8 - half, heights["above"][1] + 0.8 + half
     for net, y in source_lines.items():
         x = risers[net]
-        sheet.hline(2, min(row.left, x - 0.145), max(row.right, x + 0.145), y, 0.3)
-        sheet.via(2, 4, x, y)
-        sheet.vline(4, x, below - 0.145, above)
-        sheet.via(3, 4, x, below)
+        sheet.hline(2, min(row.left, x - source_width / 2), max(row.right, x + source_width / 2), y, source_height)
+        sheet.cuts(2, x, y, *grid, least=source_width)
+        sheet.cuts(3, x, y, *grid, least=source_width)
+        sheet.vline(4, x, below - half, above + half, source_width)
+        sheet.cuts(3, x, below, *grid, least=source_width)
         lowest = min(lines[net] for lines in rows)
-        sheet.vline(3, x, lowest - 0.3, below + 0.145, 0.6)
+        sheet.vline(3, x, lowest - half, below + half, source_width)
         for height in [lines[net] for lines in rows]:
-            sheet.via(2, 3, x, height)
+            sheet.cuts(2, x, height, *grid, least=source_width)
 
-    # degeneration resistor beside the pair, across its two sources
+    # degeneration resistor beside the pair, across its two sources. Its heads widen into pads of
+    # via1 arrays that land on metal2 joined to the source lines.
     if spec.get("degeneration"):
         low = (row.bottom + row.top - resistor_length) / 2
+        high = low + resistor_length
         sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, resistor_x - resistor_width / 2, low)
-        for net, end in zip(sources, (low - 0.2, low + resistor_length + 0.2)):
-            sheet.hline(2, risers[net], resistor_x + 0.145, source_lines[net], 0.3)
-            sheet.via(1, 2, resistor_x, end)
-            sheet.vline(2, resistor_x, min(end, source_lines[net]) - 0.145, max(end, source_lines[net]) + 0.145)
+        reach = low - frame.middle(spec) - RING - 0.3 - 0.53
+        for net, (end, out) in zip(sources, ((low, -1), (high, 1))):
+            line = source_lines[net]
+            left, bottom, right, top = sheet.head(resistor_x, end, out, resistor_width, resistor_pad, reach)
+            sheet.hline(2, risers[net], right, line, source_height)
+            sheet.fill(1, left, bottom, right, top)
+            sheet.box(METAL[2], left, end + out * 0.53, right, line)
 
     # taps of the sources to the left, up past the ring on metal4
     for net, (x, rise) in spec.get("taps", {}).items():
-        sheet.hline(2, x - 0.145, row.left, source_lines[net], 0.3)
-        sheet.via(2, 4, x, source_lines[net])
-        sheet.vline(4, x, source_lines[net] - 0.145, ring_top + rise + 0.145)
+        sheet.hline(2, x - source_width / 2, row.left, source_lines[net], source_height)
+        sheet.cuts(2, x, source_lines[net], *grid, least=source_width)
+        sheet.cuts(3, x, source_lines[net], *grid, least=source_width)
+        sheet.vline(4, x, source_lines[net] - half, ring_top + rise + half, source_width)
 
     # the two capacitors stand at opposite ends of the row, so that their top-plate bridges do not face
     if spec.get("neutralizers"):
@@ -308,12 +408,13 @@ def stage(layout, name, spec, frame, after=None):
         neutralizer(sheet, row.right - spec["neutralizers"] - 0.3, heights["below"], -1)
 
     ring(sheet, 0, 0, tile, ring_top, [frame.middle(spec)])
-    sheet.hline(2, 0, tile, frame.vdd, 1.6)
+    sheet.hline(2, 0, tile, frame.vdd, VDD_RAIL)
     if spec.get("loads"):
         loads(sheet, spots, frame.foot(spec), spec["loads"], drain_lines, [first[0], second[0]], frame.vdd)
 
-    sheet.width, sheet.ring_top, sheet.risers = tile, ring_top, risers
-    sheet.drains = drain_lines
+    sheet.width, sheet.ring_top, sheet.drains, sheet.line = tile, ring_top, drain_lines, drain_width
+    sheet.marks = {net: (2, risers[net], y) for net, y in source_lines.items()}
+    sheet.marks.update({net: (3, drain_starts[net], y) for net, y in drain_lines.items()})
     return sheet
 
 
@@ -325,8 +426,10 @@ def neutralizer(sheet, x, lines, sign):
     edge = gate + sign * 0.55
     corner = edge + 0.6 if sign > 0 else edge - 0.6 - side
     sheet.device("cmim", {"w": side, "l": side}, x - side / 2, corner)
-    sheet.via(3, 5, x + side / 2 + 0.3, drain, bare={3})
-    sheet.via(3, 6, x, gate, bare={3})
+    for level in (3, 4):
+        sheet.cuts(level, x + side / 2 + 0.3, drain, 2, 1, least=0.4)
+        sheet.cuts(level, x, gate, 2, 1, least=0.4)
+    sheet.via(5, 6, x, gate)
     reach = corner + 2.0 if sign > 0 else corner + 1.5
     sheet.box(METAL[6], x - 0.82, gate - sign * 0.82, x + 0.82, reach)
 
@@ -347,40 +450,49 @@ def load_spots(spec, b, centre):
 
 # two loads between dummy resistors tied to vdd at both ends. A load of one piece runs from vdd at its head
 # to its output at its foot; a longer one is made of an even number of equal pieces in series, interleaved
-# ABBA, so that vdd and the output are both at its feet. The feet step to the drain lines on metal4.
+# ABBA, so that vdd and the output are both at its feet. Every head and foot carries a pad of cut arrays
+# four columns wide on a 1 um resistor and two on a narrower one, and the feet step to the drain lines
+# on metal4 as wide as the pads.
 def loads(sheet, spots, bottom, spec, lines, order, vdd):
     width, length, pieces = spec
     pattern, spots = spots["pattern"], spots["xs"]
     nets = dict(zip("AB", order))
     top = bottom + length / pieces
-    foot, head = bottom - 0.2, top + 0.2
+    columns = 4 if width >= 1.0 else 2
+    wide, tall = max(span(columns), width_for(VDD[0], 1)), span(4, 0.29 if columns > 3 else 0.22)
+    foot, head = bottom - 0.53 - tall / 2, top + 0.53 + tall / 2
+    strap = max(min(width * 0.6, 0.6), width_for(VDD[0], 2))
     for x, letter in zip(spots, pattern):
         sheet.device("rsil", {"w": width, "l": length / pieces}, x - width / 2, bottom)
+        sheet.head(x, bottom, -1, width, wide, tall)
+        sheet.head(x, top, 1, width, wide, tall)
         if letter == "dummy":
-            sheet.via(1, 2, x, foot)
-            sheet.via(1, 2, x, head)
-            sheet.vline(2, x, foot - 0.145, vdd, min(width * 0.6, 0.6))
+            sheet.cuts(1, x, foot, columns, 4, least=wide)
+            sheet.cuts(1, x, head, columns, 4, least=wide)
+            sheet.vline(2, x, foot, vdd, strap)
+
+    def stack(x, y, levels):
+        for level in levels:
+            sheet.cuts(level, x, y, columns, 4, least=wide)
 
     # the load on the upper line carries on up over its own resistor by the difference, so that
     # both outputs carry the same metal
     def drop(x, net):
-        sheet.via(1, 4, x, foot)
-        sheet.vline(4, x, lines[net] - 0.145, foot + 0.145 + lines[net] - min(lines.values()))
-        sheet.via(3, 4, x, lines[net], bare={3})
+        stack(x, foot, (1, 2, 3))
+        sheet.vline(4, x, lines[net], foot + lines[net] - min(lines.values()), wide)
+        sheet.cuts(3, x, lines[net], columns, 3, least=wide)
 
     def join(a, b, y, level):
-        if level == 1:
-            sheet.box(METAL[1], spots[a], y - 0.13, spots[b], y + 0.13)
-        else:
-            sheet.via(1, 2, spots[a], y)
-            sheet.via(1, 2, spots[b], y)
-            sheet.hline(2, spots[a] - 0.145, spots[b] + 0.145, y, 0.29)
+        if level == 2:
+            stack(spots[a], y, (1,))
+            stack(spots[b], y, (1,))
+        sheet.box(METAL[level], spots[a] - wide / 2, y - tall / 2, spots[b] + wide / 2, y + tall / 2)
 
     if pieces == 1:
         for x, letter in zip(spots, pattern):
             if letter != "dummy":
-                sheet.via(1, 2, x, head)
-                sheet.vline(2, x, head - 0.145, vdd, 0.6)
+                stack(x, head, (1,))
+                sheet.vline(2, x, head, vdd, wide)
                 drop(x, nets[letter])
         return
     join(0, 2, foot, 1)
@@ -392,7 +504,8 @@ def loads(sheet, spots, bottom, spec, lines, order, vdd):
 
 
 # sizes from the schematics; A drives the near drain line, and the far input line of each tile is
-# the near one of the tile before it turned round, so A of the next tile is gated by B's drain
+# the near one of the tile before it turned round, so A of the next tile is gated by B's drain.
+# current gives each side's drain and each source net's tail in mA at ff_cold, rounded up.
 
 PREAMP = {
     "finger": 8.0, "length": 1.5, "pattern": "ABBA" * 4,
@@ -400,13 +513,15 @@ PREAMP = {
     "tail": (["A"], {"A": ("ptail", "nbias", "vss")}),
     "loads": (0.5, 295.0, 4),
     "loads_at": "centre",
+    "current": (0.10, 0.20),
 }
 
 OUTPUT_PAIR = {
     "finger": 4.0, "length": 0.26, "pattern": "ABBA" * 5,
     "devices": {"A": ("ip", "pp", "otail"), "B": ("in", "pn", "otail")},
     "tail": (["AAAAAAA"], {"A": ("otail", "nbias", "vss")}),
-    "right": 2.5,
+    "right": 5.8,
+    "current": (0.66, 1.31),
 }
 
 INPUT_STAGE = {
@@ -414,9 +529,11 @@ INPUT_STAGE = {
     "devices": {"A": ("outp", "inn", "sourcen"), "B": ("outn", "inp", "sourcep")},
     "tail": (["ABBA", "BAAB"], {"A": ("sourcen", "nbias", "vss"), "B": ("sourcep", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
-    "degeneration": (1.0, 6.0),
+    "degeneration": (1.0, 6.0, 4.4),
+    "source_line": 2.0,
     "margin": 3.0,
     "taps": {"sourcen": (RING + 2.8, 5.0), "sourcep": (RING + 3.8, 7.0)},
+    "current": (0.77, 0.77),
 }
 
 STAGE = {
@@ -425,6 +542,7 @@ STAGE = {
     "tail": (["AAAA", "AAAA"], {"A": ("tail", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
     "neutralizers": 3.0,
+    "current": (0.71, 1.41),
 }
 
 
@@ -432,10 +550,11 @@ STAGE = {
 def mim(sheet, side, x, y, top, bottom):
     sheet.device("cmim", {"w": side, "l": side}, x, y)
     if bottom:
-        sheet.via(4, 5, *bottom)
+        sheet.cuts(4, *bottom, 1, 2, least=0.4)
     tx, ty = top
     sheet.box(METAL[6], x + side - 2.0, ty - 1.0, tx + 0.8, ty + 1.0)
-    sheet.via(4, 6, tx, ty)
+    sheet.cuts(4, tx, ty, 2, 1, least=0.4)
+    sheet.via(5, 6, tx, ty)
 
 
 def main():
@@ -443,10 +562,10 @@ def main():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     frame = Frame([PREAMP, OUTPUT_PAIR, INPUT_STAGE, STAGE])
-    preamp = stage(layout, "la_core_preamp", PREAMP, frame, OUTPUT_PAIR["finger"])
-    output = stage(layout, "la_core_output_pair", OUTPUT_PAIR, frame, INPUT_STAGE["finger"])
-    first = stage(layout, "la_core_input_stage", INPUT_STAGE, frame, STAGE["finger"])
-    gain = stage(layout, "la_core_stage", STAGE, frame)
+    preamp = stage(layout, "la_core_preamp", PREAMP, frame, LINE, OUTPUT_PAIR["finger"])
+    output = stage(layout, "la_core_output_pair", OUTPUT_PAIR, frame, preamp.line, INPUT_STAGE["finger"])
+    first = stage(layout, "la_core_input_stage", INPUT_STAGE, frame, output.line, STAGE["finger"])
+    gain = stage(layout, "la_core_stage", STAGE, frame, first.line)
     top = Sheet(layout, "la_core")
 
     # the row: loop transconductor, then S1 to S6
@@ -461,33 +580,58 @@ def main():
     outputs = frame.lines(STAGE["finger"])
     ports = frame.lines(PREAMP["finger"])
 
+    # vss straps between the two rails of the tail rows, at the tile edges from S1 on
+    rails = [frame.tail_lines(y, [])["vss"] for y in frame.tail_rows]
+    for x in origins[2:] + [width - VSS_RAIL / 2]:
+        top.vline(3, x, rails[0] - VSS_RAIL / 2, rails[1] + VSS_RAIL / 2, VSS_RAIL)
+        for y in rails:
+            top.fill(2, x - VSS_RAIL / 2, y - VSS_RAIL / 2, x + VSS_RAIL / 2, y + VSS_RAIL / 2)
+
+    # the ptap rings join the rails once, at the left end, so that no rail current runs in their metal1
+    top.cuts(1, RING / 2, rails[1], 1, fit(VSS_RAIL), (0.01, 0.05))
+
     # termination, above the end of the output pair where inp and inn run; inn's resistor stands
-    # beyond the pair, so that its step down to the line below the row passes beside it
-    foot = output.ring_top + 1.5
+    # beyond the pair. Each foot is a pad of via1 and via2 arrays about a hundred cuts each, which
+    # keeps the wiring near 0.5 % of the 50 ohm. inp steps down to its line above the row on metal3;
+    # inn runs down beside the row on metal2 onto a metal3 plate that spreads from its line below
+    # the row up to just short of the inp line, with via2 cuts all over it.
+    side, pitch = 5.4, 6.0
+    foot = output.ring_top + 5.5
+    edge = origins[1] + output.width - RING - 0.6
     ends = []
     for n, line in enumerate(output.drains.values()):
-        middle = origins[1] + output.width - RING - 2.6 - (1 - n) * 5.0
+        middle = edge - side / 2 - (1 - n) * pitch
         top.device("rsil", {"w": 4.0, "l": 27.5}, middle - 2.0, foot)
-        top.via(1, 4, middle, foot - 0.2)
-        top.vline(4, middle, line - 0.145, foot - 0.055)
-        top.via(3, 4, middle, line, bare={3})
+        left, low, right, high = top.head(middle, foot, -1, 4.0, side, 3.9)
+        top.fill(1, left, low, right, high)
+        if n == 0:
+            top.fill(2, left, low, right, high)
+            top.box(METAL[3], left, line, right, low)
+        else:
+            ceiling = output.drains["ip"] - output.line / 2 - 0.3
+            top.box(METAL[2], left, line - output.line / 2, right, low)
+            top.fill(2, left, line - output.line / 2, right, ceiling)
         ends.append(middle)
-    head = foot + 27.5 + 0.2
-    top.box(METAL[1], ends[0], head - 0.13, ends[1], head + 0.13)
+    head = foot + 27.5
+    top.box(METAL[1], ends[0] - side / 2, head + 0.07, ends[1] + side / 2, head + 4.0)
 
     # centre tap capacitor over the preamp, clear of its loads. Its bottom plate is vss and shields
     # the slow loop below it.
     corner = 8.5
-    top.via(1, 5, corner + 0.5, 0.3)
+    for level in (1, 2, 3, 4):
+        top.cuts(level, corner + 0.5, 0.3, 2, 1)
+    top.box(METAL[5], corner + 0.1, 0.15, corner + 0.9, 1.0)
     tap = (corner + 36.5 + 2.0, 30.0)
     mim(top, 36.5, corner, 1.0, tap, None)
     rise = output.ring_top + 3.0
     route = rise + 40.0 + 1.6
-    top.via(1, 3, ends[0], head)
-    top.vline(3, ends[0], head, route + 0.145)
-    top.via(3, 4, ends[0], route)
-    top.hline(4, tap[0] - 0.15, ends[0] + 0.145, route)
-    top.vline(4, tap[0], tap[1] - 0.145, route + 0.15)
+    centre_tap = (ends[0], head + 2.0)
+    for level in (1, 2):
+        top.cuts(level, *centre_tap, 2, 2)
+    top.vline(3, ends[0], centre_tap[1], route + 0.35, 0.4)
+    top.cuts(3, ends[0], route, 2, 2)
+    top.hline(4, tap[0] - 0.2, ends[0] + 0.35, route, 0.4)
+    top.vline(4, tap[0], tap[1] - 0.35, route + 0.2, 0.4)
 
     # S1 degeneration capacitor above the output pair, clear of any signal below it
     right = entry - 13.0
@@ -495,19 +639,31 @@ def main():
     sources = {net: (entry + tap_x, first.ring_top + tap_rise) for net, (tap_x, tap_rise) in INPUT_STAGE["taps"].items()}
     plate = (right - 3.0, sources["sourcen"][1])
     mim(top, 40.0, corner, rise, (right, sources["sourcep"][1]), plate)
-    top.hline(4, plate[0] - 0.145, sources["sourcen"][0] + 0.145, plate[1])
-    top.hline(4, right - 0.145, sources["sourcep"][0] + 0.145, sources["sourcep"][1])
+    top.hline(4, plate[0] - 0.2, sources["sourcen"][0] + 0.2, plate[1], 0.4)
+    top.hline(4, right - 0.35, sources["sourcep"][0] + 0.2, sources["sourcep"][1], 0.4)
 
-    # ports
-    top.label(1, "vss", 0.3, 0.3)
-    top.label(2, "vdd", 0.5, frame.vdd)
-    top.label(2, "nbias", 0.2, frame.nbias)
+    # ports, the supplies at both ends of their rails
+    for x in (0.3, width - 0.3):
+        top.label(2, "vss", x, rails[1])
+        top.label(2, "vdd", x, frame.vdd)
+    top.label(4, "nbias", 0.2, frame.nbias)
     top.label(3, "gn", 0.05, ports["above"][1])
     top.label(3, "gp", 0.05, ports["below"][1])
     top.label(3, "inp", entry - 0.05, inputs["above"][1])
     top.label(3, "inn", entry - 0.05, inputs["below"][1])
     top.label(3, "sp", width - 0.05, outputs["above"][1])
     top.label(3, "sn", width - 0.05, outputs["below"][1])
+
+    # inner nets, named as the extraction names them
+    names = [{"pp": "xgm_pp", "pn": "xgm_pn", "ptail": "xgm_ptail"}, {"otail": "xgm_otail"},
+             {"outp": "a1p", "outn": "a1n", "sourcep": "xs1_sourcep", "sourcen": "xs1_sourcen"}]
+    names += [{"tail": f"xs{n}_tail", "outp": f"a{n}p", "outn": f"a{n}n"} for n in range(2, 6)]
+    names += [{"tail": "xs6_tail"}]
+    for origin, tile, nets in zip(origins, [preamp, output, first] + [gain] * 5, names):
+        for net, text in nets.items():
+            level, x, y = tile.marks[net]
+            top.label(level, text, origin + x, y)
+    top.label(1, "ct", ends[0] + side / 2 + 0.3, head + 3.0)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
