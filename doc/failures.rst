@@ -277,6 +277,32 @@ Fix
    extraction merges each device's fingers and keeps pre_layout = 1 (see the design
    review, S3 and S4).
 
+Single-cut wiring of la_core
+----------------------------
+
+Symptom
+   A resistance extraction of the first drawing, on Magic's per-finger netlist against the
+   same netlist without resistance, moved the gain from 51.71 to 50.31 dB at ff_cold and
+   from 46.81 to 46.21 dB at ss_hot, the bandwidth at ss_hot from 999 to 950 MHz, and the
+   stages unevenly (S4 6.8 dB against S5 8.7 dB at ff_cold). The loop's beta rose by a
+   fifth.
+
+Cause
+   Every connection went through a single cut, 9 ohm for Via1 to Via4 in the kit's tables.
+   A Via1 to Via3 stack and another Via3 at each end of a 50 ohm termination leg added half
+   its value, and the same stacks sat in series with every load and with S1's degeneration.
+   Each tail current, up to 1.40 mA at ff_cold, also ran through single cuts and 0.2 um
+   metal, where the kit's lifetime rule allows 0.4 mA a cut and 0.6 mA a line. The sign-off
+   extracts capacitance only, so no simulation saw any of it.
+
+Fix
+   The wiring was redrawn to the branch currents at ff_cold and the kit's lifetime rule.
+   Every rsil head widens into a pad of via arrays, so that the wiring adds 0.4 to 0.7 % to
+   each resistor, and every source, drain and tail path carries enough cuts and width for
+   its current. The vdd and vss rails run the length of the cell at the width of half the
+   whole current. The wider metal adds 6 fF to each stage output, and the bandwidth at
+   ss_hot went from 1103 to 1061 MHz.
+
 Swing under mismatch at ss_cold
 -------------------------------
 

@@ -461,7 +461,8 @@ def loads(sheet, spots, bottom, spec, lines, order, vdd):
     columns = 4 if width >= 1.0 else 2
     wide, tall = max(span(columns), width_for(VDD[0], 1)), span(4, 0.29 if columns > 3 else 0.22)
     foot, head = bottom - 0.53 - tall / 2, top + 0.53 + tall / 2
-    strap = max(min(width * 0.6, 0.6), width_for(VDD[0], 2))
+    # the preamp's loads take vdd at their feet, up the strap over the dummy beside them
+    strap = 0.6 if pieces == 1 else 1.0
     for x, letter in zip(spots, pattern):
         sheet.device("rsil", {"w": width, "l": length / pieces}, x - width / 2, bottom)
         sheet.head(x, bottom, -1, width, wide, tall)

@@ -45,21 +45,43 @@ la_buffer are schematics; the worst is over the five corners of the locked limit
 ## Layout
 
 la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
-`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 269.6
-by 139.2 um. Every pair is common-centroid, built from two-finger units with shared drains in an
+`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 279.4
+by 141.0 um. Every pair is common-centroid, built from two-finger units with shared drains in an
 ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail beside it.
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
 the pairs. `signoff run signoff/la_core.toml` checks it with zero DRC errors in the kit's
 KLayout deck and an LVS match, and holds the core's own bandwidth, from the pins to sp and
-sn with the buffer as its load, to 900 MHz or more (1032 MHz at ss_hot).
+sn with the buffer as its load, to 900 MHz or more (987 MHz at ss_hot).
 A planted fault, `tests/faults/crossed_drain_straps.patch`, crosses S1's outputs and must
 fail LVS.
 
 ![la_core](doc/la_core_layout.png)
 
-Summing every extracted wiring capacitor on a net, each stage output carries 15.5 fF (23.4 fF
-on S1's outputs, 9.5 fF on sp and sn), and the worst imbalance between the two nodes of a
-differential pair is 0.43 fF, on inp and inn.
+The sign-off extracts capacitance only, so the wiring is drawn to add negligible resistance.
+Every rsil head widens into a pad of via arrays, and every source, drain and tail path has
+the cuts and width that its branch current at ff_cold needs under the kit's lifetime rule
+(SG13G2 Process Specification, section 2.15, 11 years at 105 C). The script takes these
+currents, from `layout/currents.toml`, rounded up. The vdd rail over the loads and the two vss
+rails through the tail rows run the length of the cell and are wide enough for half of the
+whole supply current, and the ptap rings join vss at one point only, so that no tail current
+flows in their metal1. Inner nets carry text labels with the names that the extraction gives
+them (xs2_tail, a2p, xgm_otail and so on).
+
+| Resistor | Value | Vias in series at each end | Wiring, both ends |
+|---|---|---|---|
+| Termination legs | 50 ohm | 104 Via1 and 104 or 208 Via2 at the foot | 0.20 and 0.24 ohm |
+| S1 degeneration | 50.6 ohm | 66 Via1 | 0.33 ohm |
+| S1 to S6 loads | 540 ohm | 16 Via1 at the head; 16 each of Via1 to Via3 and 12 Via3 at the foot | 3.1 to 3.9 ohm |
+| Preamp loads, four pieces | 4 kohm | 8 a level | about 18 ohm, 6.5 ohm of it in the vdd strap |
+
+The figures count each array at 9 ohm a cut and the metal between them, from the head up to
+the first metal that branches.
+
+Summing every extracted wiring capacitor on a net, each stage output carries 21.5 fF (30.4 fF
+on S1's outputs, 14.1 fF on sp and sn), 6 fF more than with single vias, mostly in the drain
+stubs and lines that the current rule widens. The two nodes of each stage output differ by
+0.26 fF. The inputs differ by 2.7 fF (31.7 fF on inp, 34.4 fF on inn), because inn's
+termination reaches its line below the row on a wide metal2 and metal3 plate.
 
 ### Extraction
 
