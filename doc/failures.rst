@@ -300,8 +300,14 @@ Fix
    Every rsil head widens into a pad of via arrays, so that the wiring adds 0.4 to 0.7 % to
    each resistor, and every source, drain and tail path carries enough cuts and width for
    its current. The vdd and vss rails run the length of the cell at the width of half the
-   whole current. The wider metal adds 6 fF to each stage output, and the bandwidth at
-   ss_hot went from 1103 to 1061 MHz.
+   whole current, and vss also covers the tail rows on Metal5. The wider metal adds 6 fF to
+   each stage output, and the bandwidth at ss_hot went from 1103 to 1061 MHz. With every vss
+   node joined, a resistance extraction of the new drawing moves the gain by 0.1 dB or less
+   and the stages stay within 0.08 dB of each other at ff_cold. With vss fed at both ends
+   through the drawn metal the gain falls by 0.45 dB at ss_hot and 0.75 dB at ff_cold,
+   because the tails' sources rise by up to 2.3 mV above the pins and the tails take nbias
+   from la_bias. The metal2 rails alone, before the Metal5 was added, let them rise by up to
+   9.6 mV.
 
 Swing under mismatch at ss_cold
 -------------------------------

@@ -362,6 +362,16 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
             reach = source_width / 2 + 0.3
             sheet.hline(2, min(tail.left, risers[net] - reach), max(tail.right, risers[net] + reach), lines[net], source_height)
         rows.append(lines)
+
+        # via stacks from the rail up to the vss on metal5, clear of the tile edges and of the
+        # risers that cross the upper rail on their way to the lower row
+        crossing = list(risers.values()) if n == 1 else []
+        for step in range(int((tile - 6.0) / 5.0) + 1):
+            x = 3.0 + step * 5.0
+            if all(abs(x - riser) > VSS_RAIL / 2 + source_width / 2 + 0.3 for riser in crossing):
+                for level in (2, 3, 4):
+                    half = VSS_RAIL / 2
+                    sheet.fill(level, x - half, lines["vss"] - half, x + half, lines["vss"] + half)
     sheet.hline(4, 0, tile, frame.nbias, 1.1)
 
     # pair sources down to the tail drains, on metal4 past the lower drain line. The metal4 runs on
@@ -581,16 +591,6 @@ def main():
     outputs = frame.lines(STAGE["finger"])
     ports = frame.lines(PREAMP["finger"])
 
-    # vss straps between the two rails of the tail rows, at the tile edges from S1 on
-    rails = [frame.tail_lines(y, [])["vss"] for y in frame.tail_rows]
-    for x in origins[2:] + [width - VSS_RAIL / 2]:
-        top.vline(3, x, rails[0] - VSS_RAIL / 2, rails[1] + VSS_RAIL / 2, VSS_RAIL)
-        for y in rails:
-            top.fill(2, x - VSS_RAIL / 2, y - VSS_RAIL / 2, x + VSS_RAIL / 2, y + VSS_RAIL / 2)
-
-    # the ptap rings join the rails once, at the left end, so that no rail current runs in their metal1
-    top.cuts(1, RING / 2, rails[1], 1, fit(VSS_RAIL), (0.01, 0.05))
-
     # termination, above the end of the output pair where inp and inn run; inn's resistor stands
     # beyond the pair. Each foot is a pad of via1 and via2 arrays about a hundred cuts each, which
     # keeps the wiring near 0.5 % of the 50 ohm. inp steps down to its line above the row on metal3;
@@ -619,9 +619,6 @@ def main():
     # centre tap capacitor over the preamp, clear of its loads. Its bottom plate is vss and shields
     # the slow loop below it.
     corner = 8.5
-    for level in (1, 2, 3, 4):
-        top.cuts(level, corner + 0.5, 0.3, 2, 1)
-    top.box(METAL[5], corner + 0.1, 0.15, corner + 0.9, 1.0)
     tap = (corner + 36.5 + 2.0, 30.0)
     mim(top, 36.5, corner, 1.0, tap, None)
     rise = output.ring_top + 3.0
@@ -634,6 +631,26 @@ def main():
     top.hline(4, tap[0] - 0.2, ends[0] + 0.35, route, 0.4)
     top.vline(4, tap[0], tap[1] - 0.35, route + 0.2, 0.4)
 
+    # vss enters at both ends on metal5, which covers the tail rows in two bands narrower than the
+    # 30 um that would need slits, through the centre tap capacitor's bottom plate and either side
+    # of its top plate's tap. Via stacks join it to the metal2 rails of the tail rows along their
+    # length and at the inner tile edges, and metal3 straps join the two rails from S1 on. The
+    # tails take nbias from la_bias, so any rise of their sources above the pins takes current off
+    # them: at ff_cold the metal2 rails alone let the sources rise by up to 9.6 mV, this by 2.3 mV.
+    rails = [frame.tail_lines(y, [])["vss"] for y in frame.tail_rows]
+    for low, high in ((RING + 0.4, tap[1] - 0.8), (tap[1] + 0.9, frame.middle(INPUT_STAGE) - 2.4)):
+        top.box(METAL[5], 0, low, width, high)
+    for x in origins[1:]:
+        heights = rails if x >= entry else rails[1:]
+        if len(heights) > 1:
+            top.vline(3, x, rails[0] - VSS_RAIL / 2, rails[1] + VSS_RAIL / 2, VSS_RAIL)
+        for y in heights:
+            for level in (2, 3, 4):
+                top.fill(level, x - VSS_RAIL / 2, y - VSS_RAIL / 2, x + VSS_RAIL / 2, y + VSS_RAIL / 2)
+
+    # the ptap rings join the rails once, at the left end, so that no rail current runs in their metal1
+    top.cuts(1, RING / 2, rails[1], 1, fit(VSS_RAIL), (0.01, 0.05))
+
     # S1 degeneration capacitor above the output pair, clear of any signal below it
     right = entry - 13.0
     corner = right - 2.0 - 40.0
@@ -643,9 +660,9 @@ def main():
     top.hline(4, plate[0] - 0.2, sources["sourcen"][0] + 0.2, plate[1], 0.4)
     top.hline(4, right - 0.35, sources["sourcep"][0] + 0.2, sources["sourcep"][1], 0.4)
 
-    # ports, the supplies at both ends of their rails
+    # ports, the supplies at both ends of their rails, vss on its metal5
     for x in (0.3, width - 0.3):
-        top.label(2, "vss", x, rails[1])
+        top.label(5, "vss", x, rails[1])
         top.label(2, "vdd", x, frame.vdd)
     top.label(4, "nbias", 0.2, frame.nbias)
     top.label(3, "gn", 0.05, ports["above"][1])

@@ -63,9 +63,11 @@ the cuts and width that its branch current at ff_cold needs under the kit's life
 (SG13G2 Process Specification, section 2.15, 11 years at 105 C). The script takes these
 currents, from `layout/currents.toml`, rounded up. The vdd rail over the loads and the two vss
 rails through the tail rows run the length of the cell and are wide enough for half of the
-whole supply current, and the ptap rings join vss at one point only, so that no tail current
-flows in their metal1. Inner nets carry text labels with the names that the extraction gives
-them (xs2_tail, a2p, xgm_otail and so on).
+whole supply current. vss enters at both ends on Metal5, which covers the tail rows and meets
+the rails through via stacks every 5 um, and the ptap rings join vss at one point only, so
+that no tail current flows in their metal1. nbias runs on Metal4 between the tail rows. Inner
+nets carry text labels with the names that the extraction gives them (xs2_tail, a2p,
+xgm_otail and so on).
 
 | Resistor | Value | Vias in series at each end | Wiring, both ends |
 |---|---|---|---|
@@ -77,11 +79,27 @@ them (xs2_tail, a2p, xgm_otail and so on).
 The figures count each array at 9 ohm a cut and the metal between them, from the head up to
 the first metal that branches.
 
-Summing every extracted wiring capacitor on a net, each stage output carries 21.5 fF (30.4 fF
-on S1's outputs, 14.1 fF on sp and sn), 6 fF more than with single vias, mostly in the drain
-stubs and lines that the current rule widens. The two nodes of each stage output differ by
-0.26 fF. The inputs differ by 2.7 fF (31.7 fF on inp, 34.4 fF on inn), because inn's
-termination reaches its line below the row on a wide metal2 and metal3 plate.
+A resistance extraction of the drawing (Magic's per-finger netlist with `parasitics = "rc"`)
+was run once through the ac bench against the same netlist without resistance. Magic's
+netlist takes vss at one pin, so a second run also joins the pins to the network at the right
+end of the cell, and a third joins every vss node, to separate the supply from the rest.
+
+| la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold |
+|---|---|---|---|
+| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1333 MHz | 7.82 to 7.84 dB |
+| with resistance, fed at the left pins | 45.61 dB, 946 MHz | 49.45 dB, 1319 MHz | 7.39 to 7.49 dB |
+| with resistance, fed at both ends | 46.36 dB, 953 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB |
+| with resistance, vss nodes joined | 46.71 dB, 955 MHz | 51.73 dB, 1334 MHz | 7.79 to 7.87 dB |
+
+The wiring inside the stages moves the gain by 0.1 dB or less. What remains is the rise of
+vss at the tails' sources, up to 2.3 mV at ff_cold with both ends fed, which takes current off
+every tail because the tails take nbias from la_bias.
+
+Summing every extracted wiring capacitor on a net, each stage output carries 21.4 to 21.7 fF
+(30.4 to 30.7 fF on S1's outputs, 14.1 fF on sp and sn), 6 fF more than with single vias,
+mostly in the drain stubs and lines that the current rule widens. The two nodes of each stage
+output differ by 0.3 fF. The inputs differ by 2.9 fF (31.7 fF on inp, 34.5 fF on inn),
+because inn's termination reaches its line below the row on a wide metal2 and metal3 plate.
 
 ### Extraction
 
