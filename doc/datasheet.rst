@@ -13,7 +13,7 @@ temperature.
    :width: 600
 
 The drawn core, la_core, holds the termination, the six stages and the loop's
-transconductor in 279.4 by 141.0 um. The bias (la_bias), the loop filter (la_lpf) and the
+transconductor in 281.0 by 141.0 um. The bias (la_bias), the loop filter (la_lpf) and the
 output buffer (la_buffer) are schematics.
 
 Ports

@@ -297,8 +297,8 @@ Cause
 
 Fix
    The wiring was redrawn to the branch currents at ff_cold and the kit's lifetime rule.
-   Every rsil head widens into a pad of via arrays, so that the wiring adds 0.4 to 0.7 % to
-   each resistor, and every source, drain and tail path carries enough cuts and width for
+   Every rsil head widens into a pad of via arrays, so that the wiring adds under 1 % to each
+   resistor's body, and every source, drain and tail path carries enough cuts and width for
    its current. The vdd and vss rails run the length of the cell at the width of half the
    whole current, and vss also covers the tail rows on Metal5. The wider metal adds 6 fF to
    each stage output, and the bandwidth at ss_hot went from 1103 to 1061 MHz. With every vss

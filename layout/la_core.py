@@ -114,12 +114,9 @@ class Sheet:
             self.box(METAL[metal], x1, y1, x2, y2)
         self.cuts(level, (x1 + x2) / 2, (y1 + y2) / 2, columns, rows)
 
-    # the metal1 of an rsil head stays inside the PCell's outline, 0.53 um of extension block past
-    # the body and 0.18 um to each side, until it widens into the pad beyond: returns the pad
-    def head(self, x, end, out, resistor_width, pad_width, pad_height):
-        narrow = min(pad_width, resistor_width + 0.36) / 2
-        self.box(METAL[1], x - narrow, end + out * 0.07, x + narrow, end + out * 0.53)
-        near, far = end + out * 0.53, end + out * (0.53 + pad_height)
+    # the metal1 over an rsil head, widened into a pad beyond it: returns the pad
+    def head(self, x, end, out, pad_width, pad_height):
+        near, far = end + out * 0.07, end + out * (0.07 + pad_height)
         self.box(METAL[1], x - pad_width / 2, near, x + pad_width / 2, far)
         return x - pad_width / 2, min(near, far), x + pad_width / 2, max(near, far)
 
@@ -397,13 +394,13 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
         low = (row.bottom + row.top - resistor_length) / 2
         high = low + resistor_length
         sheet.device("rsil", {"w": resistor_width, "l": resistor_length}, resistor_x - resistor_width / 2, low)
-        reach = low - frame.middle(spec) - RING - 0.3 - 0.53
+        reach = low - frame.middle(spec) - RING - 0.3 - 0.07
         for net, (end, out) in zip(sources, ((low, -1), (high, 1))):
             line = source_lines[net]
-            left, bottom, right, top = sheet.head(resistor_x, end, out, resistor_width, resistor_pad, reach)
+            left, bottom, right, top = sheet.head(resistor_x, end, out, resistor_pad, reach)
             sheet.hline(2, risers[net], right, line, source_height)
             sheet.fill(1, left, bottom, right, top)
-            sheet.box(METAL[2], left, end + out * 0.53, right, line)
+            sheet.box(METAL[2], left, end + out * 0.07, right, line)
 
     # taps of the sources to the left, up past the ring on metal4
     for net, (x, rise) in spec.get("taps", {}).items():
@@ -470,13 +467,13 @@ def loads(sheet, spots, bottom, spec, lines, order, vdd):
     top = bottom + length / pieces
     columns = 4 if width >= 1.0 else 2
     wide, tall = max(span(columns), width_for(VDD[0], 1)), span(4, 0.29 if columns > 3 else 0.22)
-    foot, head = bottom - 0.53 - tall / 2, top + 0.53 + tall / 2
+    foot, head = bottom - 0.07 - tall / 2, top + 0.07 + tall / 2
     # the preamp's loads take vdd at their feet, up the strap over the dummy beside them
     strap = 0.6 if pieces == 1 else 1.0
     for x, letter in zip(spots, pattern):
         sheet.device("rsil", {"w": width, "l": length / pieces}, x - width / 2, bottom)
-        sheet.head(x, bottom, -1, width, wide, tall)
-        sheet.head(x, top, 1, width, wide, tall)
+        sheet.head(x, bottom, -1, wide, tall)
+        sheet.head(x, top, 1, wide, tall)
         if letter == "dummy":
             sheet.cuts(1, x, foot, columns, 4, least=wide)
             sheet.cuts(1, x, head, columns, 4, least=wide)
@@ -540,7 +537,7 @@ INPUT_STAGE = {
     "devices": {"A": ("outp", "inn", "sourcen"), "B": ("outn", "inp", "sourcep")},
     "tail": (["ABBA", "BAAB"], {"A": ("sourcen", "nbias", "vss"), "B": ("sourcep", "nbias", "vss")}),
     "loads": (1.0, 77.5, 1),
-    "degeneration": (1.0, 6.0, 4.4),
+    "degeneration": (1.0, 6.0, 6.0),
     "source_line": 2.0,
     "margin": 3.0,
     "taps": {"sourcen": (RING + 2.8, 5.0), "sourcep": (RING + 3.8, 7.0)},
@@ -592,10 +589,11 @@ def main():
     ports = frame.lines(PREAMP["finger"])
 
     # termination, above the end of the output pair where inp and inn run; inn's resistor stands
-    # beyond the pair. Each foot is a pad of via1 and via2 arrays about a hundred cuts each, which
-    # keeps the wiring near 0.5 % of the 50 ohm. inp steps down to its line above the row on metal3;
-    # inn runs down beside the row on metal2 onto a metal3 plate that spreads from its line below
-    # the row up to just short of the inp line, with via2 cuts all over it.
+    # beyond the pair. Each foot is a pad of via1 and via2 arrays of about a hundred cuts each, and
+    # the heads meet on a metal1 plate with metal2 over it, which keeps the wiring under 1 % of the
+    # legs' 48 ohm body. inp steps down to its line above the row on metal3. inn runs down beside
+    # the row on metal2 and metal4 together onto a metal3 plate that spreads from its line below the
+    # row up to just short of the inp line, with cuts all over it.
     side, pitch = 5.4, 6.0
     foot = output.ring_top + 5.5
     edge = origins[1] + output.width - RING - 0.6
@@ -603,18 +601,25 @@ def main():
     for n, line in enumerate(output.drains.values()):
         middle = edge - side / 2 - (1 - n) * pitch
         top.device("rsil", {"w": 4.0, "l": 27.5}, middle - 2.0, foot)
-        left, low, right, high = top.head(middle, foot, -1, 4.0, side, 3.9)
+        left, low, right, high = top.head(middle, foot, -1, side, 4.36)
         top.fill(1, left, low, right, high)
+        top.fill(2, left, low, right, high)
         if n == 0:
-            top.fill(2, left, low, right, high)
             top.box(METAL[3], left, line, right, low)
         else:
             ceiling = output.drains["ip"] - output.line / 2 - 0.3
-            top.box(METAL[2], left, line - output.line / 2, right, low)
-            top.fill(2, left, line - output.line / 2, right, ceiling)
+            top.fill(3, left, low, right, high)
+            for level in (2, 4):
+                top.box(METAL[level], left, line - output.line / 2, right, low)
+            for level in (2, 3):
+                top.fill(level, left, line - output.line / 2, right, ceiling)
         ends.append(middle)
     head = foot + 27.5
-    top.box(METAL[1], ends[0] - side / 2, head + 0.07, ends[1] + side / 2, head + 4.0)
+    join = (ends[0] - side / 2, head + 0.07, ends[1] + side / 2, head + 6.0)
+    for level in (1, 2):
+        top.box(METAL[level], *join)
+    for middle in ends:
+        top.fill(1, middle - side / 2, head + 0.07, middle + side / 2, head + 3.0)
 
     # centre tap capacitor over the preamp, clear of its loads. Its bottom plate is vss and shields
     # the slow loop below it.
@@ -623,12 +628,11 @@ def main():
     mim(top, 36.5, corner, 1.0, tap, None)
     rise = output.ring_top + 3.0
     route = rise + 40.0 + 1.6
-    centre_tap = (ends[0], head + 2.0)
-    for level in (1, 2):
-        top.cuts(level, *centre_tap, 2, 2)
-    top.vline(3, ends[0], centre_tap[1], route + 0.35, 0.4)
-    top.cuts(3, ends[0], route, 2, 2)
-    top.hline(4, tap[0] - 0.2, ends[0] + 0.35, route, 0.4)
+    centre_tap = ((ends[0] + ends[1]) / 2, head + 4.5)
+    top.cuts(2, *centre_tap, 2, 2)
+    top.vline(3, centre_tap[0], centre_tap[1], route + 0.35, 0.4)
+    top.cuts(3, centre_tap[0], route, 2, 2)
+    top.hline(4, tap[0] - 0.2, centre_tap[0] + 0.35, route, 0.4)
     top.vline(4, tap[0], tap[1] - 0.35, route + 0.2, 0.4)
 
     # vss enters at both ends on metal5, which covers the tail rows in two bands narrower than the

@@ -45,7 +45,7 @@ la_buffer are schematics; the worst is over the five corners of the locked limit
 ## Layout
 
 la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
-`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 279.4
+`layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 281.0
 by 141.0 um. Every pair is common-centroid, built from two-finger units with shared drains in an
 ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail beside it.
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
@@ -69,15 +69,16 @@ that no tail current flows in their metal1. nbias runs on Metal4 between the tai
 nets carry text labels with the names that the extraction gives them (xs2_tail, a2p,
 xgm_otail and so on).
 
-| Resistor | Value | Vias in series at each end | Wiring, both ends |
+| Resistor | Body | Vias in series at each end | Wiring, both ends |
 |---|---|---|---|
-| Termination legs | 50 ohm | 104 Via1 and 104 or 208 Via2 at the foot | 0.20 and 0.24 ohm |
-| S1 degeneration | 50.6 ohm | 66 Via1 | 0.33 ohm |
-| S1 to S6 loads | 540 ohm | 16 Via1 at the head; 16 each of Via1 to Via3 and 12 Via3 at the foot | 3.1 to 3.9 ohm |
-| Preamp loads, four pieces | 4 kohm | 8 a level | about 18 ohm, 6.5 ohm of it in the vdd strap |
+| Termination legs | 48.1 ohm | 117 Via1 and 117 Via2 at the foot, the heads joined by a metal1 and metal2 plate | 0.25 and 0.17 ohm |
+| S1 degeneration | 42 ohm | 98 Via1 | 0.35 ohm |
+| S1 to S6 loads | 542 ohm | 16 Via1 at the head; 16 each of Via1 to Via3 and 12 Via3 at the foot | 3.4 to 4.2 ohm |
+| Preamp load pieces, four a load | 1032 ohm | 8 a level | 1.7 to 8.2 ohm |
 
-The figures count each array at 9 ohm a cut and the metal between them, from the head up to
-the first metal that branches.
+The figures are those of the wiring check, which takes the body at 7 ohm a square and counts
+each array at 9 ohm a cut and the metal between them, from the head up to the first metal that
+branches.
 
 A resistance extraction of the drawing (Magic's per-finger netlist with `parasitics = "rc"`)
 was run once through the ac bench against the same netlist without resistance. Magic's
@@ -86,20 +87,21 @@ end of the cell, and a third joins every vss node, to separate the supply from t
 
 | la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold |
 |---|---|---|---|
-| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1333 MHz | 7.82 to 7.84 dB |
-| with resistance, fed at the left pins | 45.61 dB, 946 MHz | 49.45 dB, 1319 MHz | 7.39 to 7.49 dB |
-| with resistance, fed at both ends | 46.36 dB, 953 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB |
-| with resistance, vss nodes joined | 46.71 dB, 955 MHz | 51.73 dB, 1334 MHz | 7.79 to 7.87 dB |
+| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1334 MHz | 7.82 to 7.84 dB |
+| with resistance, fed at the left pins | 45.61 dB, 946 MHz | 49.44 dB, 1319 MHz | 7.39 to 7.49 dB |
+| with resistance, fed at both ends | 46.36 dB, 952 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB |
+| with resistance, vss nodes joined | 46.71 dB, 955 MHz | 51.74 dB, 1333 MHz | 7.79 to 7.87 dB |
 
 The wiring inside the stages moves the gain by 0.1 dB or less. What remains is the rise of
 vss at the tails' sources, up to 2.3 mV at ff_cold with both ends fed, which takes current off
 every tail because the tails take nbias from la_bias.
 
-Summing every extracted wiring capacitor on a net, each stage output carries 21.4 to 21.7 fF
-(30.4 to 30.7 fF on S1's outputs, 14.1 fF on sp and sn), 6 fF more than with single vias,
+Summing every extracted wiring capacitor on a net, each stage output carries 21.3 to 21.6 fF
+(30.5 to 30.8 fF on S1's outputs, 14.0 fF on sp and sn), 6 fF more than with single vias,
 mostly in the drain stubs and lines that the current rule widens. The two nodes of each stage
-output differ by 0.3 fF. The inputs differ by 2.9 fF (31.7 fF on inp, 34.5 fF on inn),
-because inn's termination reaches its line below the row on a wide metal2 and metal3 plate.
+output differ by 0.3 fF. The inputs differ by 4.2 fF (32.7 fF on inp, 37.0 fF on inn),
+because inn's termination reaches its line below the row on wide metal2 and metal4 and a
+metal3 plate.
 
 ### Extraction
 
