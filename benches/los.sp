@@ -48,16 +48,28 @@ let load_n = imag((v(outn) - v(tapn)) / v(tapn)) / (2 * pi * 625e6)
 let load_ff = 1e15 * max(abs(load_p), abs(load_n))
 print load_ff
 
-* static trip points, with no data. each slow ramp spans the inputs whose static output lies
-* within a window about the trip's static output, scaled by the detector's reading of data.
+* static trip points with no data, averaged over both signs so that the two followers count
+* as the data makes them. each slow ramp spans the inputs whose static output lies within a
+* window about the trip's static output, scaled by the detector's reading of data.
 alter vquiet dc = 0
+dc vstatic 0 -0.5 -0.004
+let logic = v(los) / v(vlos)
+let output = abs(v(outp) - v(outn))
+meas dc negative_deassert find output when logic=0.5 fall=1
+set rising = $curplot
+dc vstatic -0.5 0 0.004
+let logic = v(los) / v(vlos)
+let output = abs(v(outp) - v(outn))
+meas dc negative_assert find output when logic=0.5 rise=1
+set falling = $curplot
+
 dc vstatic 0 0.5 0.004
 let logic = v(los) / v(vlos)
 let output = v(outp) - v(outn)
-meas dc static_deassert when logic=0.5 fall=1
-meas dc deassert_output find output when logic=0.5 fall=1
-let lowest = deassert_output * deassert_ratio / window
-let highest = deassert_output * deassert_ratio * window
+meas dc positive_deassert find output when logic=0.5 fall=1
+let trip = (positive_deassert + {$rising}.negative_deassert) / 2
+let lowest = trip * deassert_ratio / window
+let highest = trip * deassert_ratio * window
 if highest > 0.97 * vecmax(output)
   let highest = 0.97 * vecmax(output)
 end
@@ -70,10 +82,10 @@ set rising = $curplot
 dc vstatic 0.5 0 -0.004
 let logic = v(los) / v(vlos)
 let output = v(outp) - v(outn)
-meas dc static_assert when logic=0.5 rise=1
-meas dc assert_output find output when logic=0.5 rise=1
-let above = output / (assert_output * assert_ratio * window)
-let below = output / (assert_output * assert_ratio / window)
+meas dc positive_assert find output when logic=0.5 rise=1
+let trip = (positive_assert + {$falling}.negative_assert) / 2
+let above = output / (trip * assert_ratio * window)
+let below = output / (trip * assert_ratio / window)
 meas dc down_from when above=1 fall=1
 meas dc down_to when below=1 fall=1
 set falling = $curplot

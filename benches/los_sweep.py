@@ -19,18 +19,18 @@ FULL = 0.525
 # static output of each data trip against that of the static trip, and the slow window either side
 DEASSERT_RATIO = 1.075
 ASSERT_RATIO = 1.04
-WINDOW_DB = 0.3
+WINDOW_DB = 0.45
 
 # segments (s); each slow ramp starts after a hold that lets the filter catch up
 SEGMENTS = (
     ("quiet", 0.5e-6),
     ("settle_up", 0.6e-6),
-    ("up", 1.1e-6),
+    ("up", 1.5e-6),
     ("to_full", 0.15e-6),
     ("full", 0.3e-6),
     ("to_down", 0.15e-6),
     ("settle_down", 0.6e-6),
-    ("down", 1.1e-6),
+    ("down", 1.5e-6),
     ("to_low", 0.2e-6),
     ("end", 0.3e-6),
 )
