@@ -438,9 +438,9 @@ Cause
    moves the current of a narrower finger well away from its share.
 
 Fix
-   la_los's reference current runs in one finger of the tail's own width and length, whose
-   drain an output-pair finger holds near the tail's. It carries 0.993 to 1.000 of a tail
-   finger's current at the five corners.
+   la_los's reference current runs in fingers of the tail's own width and length, whose
+   drain output-pair fingers hold near the tail's. A single such finger carried 0.993 to 1.000
+   of a tail finger's current at the five corners.
 
 Loss-of-signal bench run time
 -----------------------------
@@ -524,3 +524,40 @@ Cause
 
 Fix
    The load is read across 1 ohm resistors, which add nothing the detector can see.
+
+Trip points under mismatch
+--------------------------
+
+Symptom
+   In four mismatch samples at tt the deassert fraction reached 0.89, and in one the deassert
+   fell after its slow ramp had ended. With larger followers and a second tail finger, two of
+   eight samples put the assert at 0.52 and 0.53 of the limited swing.
+
+Cause
+   The trip points rest on about 100 mV between the followers' sources, so a few millivolts of
+   threshold mismatch between xm1, xm2 and xm3, or a percent or two in the tail copy's
+   current, moves them by several percent. The static trip points that place the ramps saw
+   only one follower for each sign, while data uses both.
+
+Fix
+   The followers grew to 3 by 0.75 um, as large as the 15 fF load budget allows, and the tail
+   copy to two fingers. The comparator's pair grew to 36 um2 and its NMOS loads to 1 by 4 um;
+   that moved the spread little and made each trip lag its ramp by about 0.06 dB more. The
+   bench averages the static trips over both signs and widens each slow ramp to 0.9 dB of
+   output, and all eight samples then gave a measurement. The spread itself, about 6 % one
+   sigma, stays open.
+
+Larger detector sinks
+---------------------
+
+Symptom
+   Sinks of two 4 um fingers at 1 um, drawn against their own mismatch, raised the load on
+   each output to 15.5 fF at ff_cold and ff_hot and put the assert at 0.542 of the limited
+   swing at ff_hot.
+
+Cause
+   The longer fingers carried 14 uA against 8 uA, so the followers ran at a higher density,
+   and both their gate capacitance and the detector's reading moved with it.
+
+Fix
+   The sinks went back to one 4 um finger at 0.5 um.

@@ -46,41 +46,45 @@ la_buffer are schematics; the worst is over the five corners of the locked limit
 
 la_los (`circuits/la_los.spice`) watches the buffer outputs and holds los high while the signal
 is lost. Two NMOS followers on outp and outn share a source node that follows the higher output,
-and 162 kohm of rhigh with 0.73 pF of cap_cmim averages it with a time constant near 140 ns. A
-third follower takes one of two taps of a reference string: one finger of the buffer's tail on
-nbuf, with its drain held near the tail's, draws its current through rppd from vdd. The taps
-therefore sit above the output common mode by the buffer's load drop less a copy of it, a fixed
-fraction of the limited swing over process and temperature. A two-stage PMOS-input comparator
-sets los through three inverters, and los selects the tap, so the trip level is higher while the
-signal is lost. los never squelches the output, since the detector reads the output. The cell
-draws 0.09 to 0.14 mA and puts 6 to 7 fF on each output. It is not yet instantiated in
-telmar_limit.
+and 162 kohm of rhigh with 0.6 pF of cap_cmim and the comparator's gate average it with a time
+constant near 150 ns. A third follower takes one of two taps of a reference string: two fingers
+of the buffer's tail on nbuf, with their drain held near the tail's, draw their current through
+rppd from vdd. The taps therefore sit above the output common mode by the buffer's load drop less
+a copy of it, a fixed fraction of the limited swing over process and temperature. A two-stage
+PMOS-input comparator sets los through three inverters, and los selects the tap, so the trip
+level is higher while the signal is lost. los never squelches the output, since the detector
+reads the output. It is not yet instantiated in telmar_limit.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | as the macro's |
-| outp, outn | input | the buffer outputs |
+| outp, outn | input | the buffer outputs, 11 to 14 fF of load each |
 | nbuf | input | la_bias's buffer tail bias |
 | los | output | CMOS, high while the signal is lost |
 
 The `los` bench drives la_buffer, biased by la_bias, from a stand-in for S6 (PRBS7 at
 1.25 Gb/s behind S6's rsil loads) into the usual 100 ohm and 0.3 pF a side, with la_los on the
-outputs. After 0.5 us with no data, 44 mV of static offset and 33 mV rms of noise at the output,
-the amplitude rises slowly through the deassert level to full drive and falls slowly through the
-assert level. A DC sweep of the same circuit places the slow parts, and the post script measures
-the output's peak-to-peak over 127-bit windows and the amplitude at each los edge. The limited
-swing is the amplitude at full drive. A run takes about 85 s of CPU.
+outputs and 50 fF on los. After 0.5 us with no data, 44 mV of static offset and 33 mV rms of
+noise at the output, the amplitude rises slowly through the deassert level to full drive and
+falls slowly through the assert level. A DC sweep of the same circuit places the slow parts, and
+the post script measures the output's peak-to-peak over 127-bit windows and the amplitude at
+each los edge. The limited swing is the amplitude at full drive. A run takes about 85 s of CPU.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Assert, fraction of the limited swing | 0.55 or more | 0.613 | 0.626 | 0.651 | 0.594 | 0.582 |
-| Deassert, fraction of the limited swing | 0.9 or less | 0.813 | 0.855 | 0.857 | 0.777 | 0.784 |
-| Hysteresis | 2 to 6 dB | 2.45 | 2.71 | 2.39 | 2.34 | 2.59 |
-| Supply current | 0.4 mA or less | 0.112 | 0.106 | 0.087 | 0.119 | 0.142 |
+| Assert, fraction of the limited swing | 0.55 or more | 0.606 | 0.619 | 0.641 | 0.587 | 0.576 |
+| Deassert, fraction of the limited swing | 0.9 or less | 0.815 | 0.854 | 0.860 | 0.778 | 0.785 |
+| Hysteresis | 2 to 6 dB | 2.57 | 2.79 | 2.55 | 2.45 | 2.70 |
+| Supply current | 0.4 mA or less | 0.181 | 0.171 | 0.144 | 0.193 | 0.226 |
 
-The ramps move the output by about 0.55 dB/us, which lags each trip point by about 0.1 dB and
-adds about 0.2 dB to the hysteresis, as the planted fault `tests/faults/los_no_hysteresis.patch`
-shows: with the tap held, the hysteresis reads 0.24 dB.
+The ramps move the output by about 0.5 dB/us. With the taps held by the planted fault
+`tests/faults/los_no_hysteresis.patch`, the hysteresis reads 0.36 dB at tt, so each trip point
+lags its ramp by about 0.18 dB and the hysteresis above reads high by as much as twice that.
+Under mismatch the trip points move together, by 4.5 % (deassert) and 6.7 % (assert) one
+sigma in eight samples at tt, while the hysteresis stays within 2.4 to 3.0 dB. Two of the eight
+samples put the assert below 0.55, and no row holds the detector under mismatch yet. By the
+area scaling of threshold mismatch, most of the spread comes from the followers, whose size
+the 15 fF load budget caps, and from the tail copy.
 
 ## Layout
 
