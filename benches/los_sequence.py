@@ -44,7 +44,8 @@ clp outp 0 0.3p
 cln outn 0 0.3p
 clos los 0 50f
 
-.options method=gear reltol=1e-4 pivrel=0.1
+* los edges need nanoseconds, not the eye bench's picoseconds, so the tolerance is relaxed
+.options method=gear reltol={reltol} pivrel=0.1
 
 .control
 {analysis}
@@ -57,10 +58,10 @@ def environment():
     return batch_environment(offset=lambda variables: float(variables.get("SIGNOFF_OFFSET_MV", "11.4")) * 1e-3)
 
 
-def simulate(setup, name, driver, analysis, quiet=""):
+def simulate(setup, name, driver, analysis, quiet="", reltol=1e-4):
     return run(setup["folder"], name, TEMPLATE.format(
         title=name, header=setup["header"], netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"],
-        common=setup["vdd"] - 0.2, driver=driver, analysis=analysis, quiet=quiet))
+        common=setup["vdd"] - 0.2, driver=driver, analysis=analysis, quiet=quiet, reltol=reltol))
 
 
 def small_signal(setup):
@@ -127,7 +128,7 @@ def transient(setup, small):
         "set filetype=binary",
         "write sequence.raw v(los) v(outp) v(outn) v(inp) v(inn)",
     ])
-    simulate(setup, "sequence", driver, analysis)
+    simulate(setup, "sequence", driver, analysis, reltol=1e-3)
     return rawfile.read(setup["folder"] / "sequence.raw")[-1], sigma
 
 
