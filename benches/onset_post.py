@@ -18,8 +18,10 @@ def main():
     time = plot.scale
     output = plot.vector("v(outp)") - plot.vector("v(outn)")
     result = onset.measure(time, output, onset_pattern.steps(), prbs.prbs7(127), onset_pattern.UNIT_INTERVAL)
+    # the swing at each step, for the input-referred levels of the loss-of-signal detector
     for amplitude, swing in zip(result.amplitudes_mvpp, result.swings_mvppd):
-        print(f"swing at {amplitude:g} mVpp: {swing:.1f} mVppd", file=sys.stderr)
+        name = f"swing_{amplitude:g}".replace(".", "p")
+        print(f"{name}mvpp_mvppd = {swing:.4g}")
     print(f"onset_mvpp = {result.onset_mvpp:.4g}")
     print(f"reference_swing_mvppd = {result.reference_swing_mvppd:.4g}")
 

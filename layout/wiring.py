@@ -42,7 +42,7 @@ POLYRES, RES = (128, 0), (24, 0)
 # sheet resistance of each poly resistor, from the kit's models (rshspec)
 SHEETS = {"rsil": 7.0, "rppd": 260.0, "rhigh": 1360.0}
 
-CLUSTER_UM = 0.3
+CLUSTER_SLACK_UM = 0.08
 RESISTOR_SHARE = 0.01
 SECTION_STEP_UM = 0.25
 SECTION_REACH_UM = 1.0
@@ -104,6 +104,17 @@ def cut_count(box, space):
     """Cuts of minimum size that a drawn cut stands for: one, or as many as fit along a bar."""
     long, short = max(box.width(), box.height()), min(box.width(), box.height())
     return 1 + int((long - short) / (short + space) + 1e-6)
+
+
+def clusters(cuts, level, dbu):
+    """Arrays of cuts: (cuts, count) for each group whose cuts lie within the level's spacing of each other."""
+    space = CUTS[level]["space"]
+    grow = int(round((space + CLUSTER_SLACK_UM) / 2 / dbu))
+    found = []
+    for outline in cuts.sized(grow).merged().each():
+        members = cuts.interacting(db.Region(outline))
+        found.append((members, sum(cut_count(polygon.bbox(), int(round(space / dbu))) for polygon in members.each())))
+    return found
 
 
 class Cell:
@@ -198,18 +209,14 @@ class Graph:
                 lookup[polygon] = (name, index)
             layers[name] = (merged, lookup)
 
-        grow = int(round(CLUSTER_UM / 2 / cell.dbu))
         for name, region in cell.cuts.items():
             cuts = cell.shapes(net, region)
             if cuts.is_empty():
                 continue
-            space = int(round(CUTS[name]["space"] / cell.dbu))
             own = cuts - cell.kit_contacts if name == "Cont" else cuts
-            for index, outline in enumerate(cuts.sized(grow).merged().each()):
-                members = cuts.interacting(db.Region(outline))
+            for index, (members, count) in enumerate(clusters(cuts, name, cell.dbu)):
                 key = (name, index)
-                self.clusters[key] = {"cuts": members,
-                                      "count": sum(cut_count(polygon.bbox(), space) for polygon in members.each()),
+                self.clusters[key] = {"cuts": members, "count": count,
                                       "kit": not members.interacting(own).count(), "head": False}
                 for layer in CUTS[name]["below"] + (CUTS[name]["above"],):
                     merged, lookup = layers[layer]

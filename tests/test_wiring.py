@@ -97,3 +97,32 @@ def test_command_exits_non_zero_on_a_failure(case):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "fail: rsil 700 ohm" in done.stdout
+
+
+def cut_array(size, pitch, rows, columns, origin=(0.0, 0.0)):
+    import klayout.db as db
+
+    region = db.Region()
+    for row in range(rows):
+        for column in range(columns):
+            x, y = origin[0] + column * pitch, origin[1] + row * pitch
+            region.insert(db.Box(*(int(round(value * 1000)) for value in (x, y, x + size, y + size))))
+    return region
+
+
+@pytest.mark.parametrize("level, size, space", [("Via1", 0.19, 0.22), ("TopVia1", 0.42, 0.42), ("Cont", 0.16, 0.18)])
+def test_an_array_at_its_level_spacing_is_one_cluster(level, size, space):
+    found = wiring.clusters(cut_array(size, size + space, 3, 4), level, 0.001)
+    assert [count for _, count in found] == [12]
+
+
+def test_arrays_apart_are_two_clusters():
+    cuts = cut_array(0.19, 0.41, 2, 2) + cut_array(0.19, 0.41, 2, 2, origin=(2.0, 0.0))
+    assert sorted(count for _, count in wiring.clusters(cuts, "Via1", 0.001)) == [4, 4]
+
+
+def test_a_contact_bar_counts_as_the_contacts_it_replaces():
+    import klayout.db as db
+
+    bar = db.Region(db.Box(70, -280, 930, -120))
+    assert [count for _, count in wiring.clusters(bar, "Cont", 0.001)] == [3]
