@@ -307,7 +307,13 @@ Fix
    through the drawn metal the gain falls by 0.45 dB at ss_hot and 0.75 dB at ff_cold,
    because the tails' sources rise by up to 2.3 mV above the pins and the tails take nbias
    from la_bias. The metal2 rails alone, before the Metal5 was added, let them rise by up to
-   9.6 mV.
+   9.6 mV. The vss rails of the tail rows were then made 5.4 um tall, with 13 Via1 cuts on
+   every source strip, Metal4 was laid under the Metal5 over the tail rows, and the vdd rail
+   was doubled on Metal3 to Metal5 under a TopMetal1 band. The sources now rise by up to
+   1.27 mV and the gain falls by 0.26 dB at ss_hot and 0.35 dB at ff_cold, which is not yet
+   negligible. TopMetal1 over the tail rows is held back by the wiring check, which groups
+   cuts closer than 0.3 um and so counts each TopVia1 (0.42 um apart at least) as a single
+   cut, below the tails' 1.40 mA.
 
 Swing under mismatch at ss_cold
 -------------------------------

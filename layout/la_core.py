@@ -37,6 +37,9 @@ def width_for(current, level):
 VDD_RAIL = width_for(VDD[1] / 2, 2)
 VSS_RAIL = width_for(VSS[1] / 2, 2)
 
+# height of the vss rail in a tail row, which sets the via1 column on every source strip
+TAIL_RAIL = 5.4
+
 
 # length of a row of count cuts with its enclosure, and the count that fits a length
 def span(count, space=0.22):
@@ -104,6 +107,17 @@ class Sheet:
         mx, my = max(mx, (least - width) / 2), max(my, (least - height) / 2)
         for metal in (level, level + 1):
             self.box(METAL[metal], left - mx, bottom - my, left + width + mx, bottom + height + my)
+
+    # topvia1 cuts over the whole of a box that lies inside both metal5 and topmetal1
+    def tops(self, x1, y1, x2, y2):
+        inset, pitch = 0.42, 0.84
+        columns, rows = int((x2 - x1 - inset) / pitch), int((y2 - y1 - inset) / pitch)
+        left = (x1 + x2 - columns * pitch + inset) / 2
+        bottom = (y1 + y2 - rows * pitch + inset) / 2
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = left + i * pitch, bottom + j * pitch
+                self.box(CUT[5], cx, cy, cx + 0.42, cy + 0.42)
 
     # the largest array that a box holds, with the box drawn on both metals
     def fill(self, level, x1, y1, x2, y2):
@@ -338,7 +352,7 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
     # dummies' gates join the rail on metal2 from below their rows.
     tail_pattern, tail_devices = spec["tail"]
     tail_nets = sorted({device[0] for device in tail_devices.values()})
-    counts = {"vss": fit(VSS_RAIL), **{net: fit(source_height) for net in tail_nets}}
+    counts = {"vss": fit(TAIL_RAIL), **{net: fit(source_height) for net in tail_nets}}
     rows = []
     for n, part in enumerate(tail_pattern):
         y = frame.tail_rows[n + 2 - len(tail_pattern)]
@@ -354,7 +368,7 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
         tail.gates({"nbias": side}, lambda net, x, y: sheet.via(1, 4, x, y), rail)
         tail.across(lines, counts)
         tail.across(lines, counts, "drains")
-        sheet.hline(2, 0, tile, lines["vss"], VSS_RAIL)
+        sheet.hline(2, 0, tile, lines["vss"], TAIL_RAIL)
         for net in tail_nets:
             reach = source_width / 2 + 0.3
             sheet.hline(2, min(tail.left, risers[net] - reach), max(tail.right, risers[net] + reach), lines[net], source_height)
@@ -367,8 +381,7 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
             x = 3.0 + step * 5.0
             if all(abs(x - riser) > VSS_RAIL / 2 + source_width / 2 + 0.3 for riser in crossing):
                 for level in (2, 3, 4):
-                    half = VSS_RAIL / 2
-                    sheet.fill(level, x - half, lines["vss"] - half, x + half, lines["vss"] + half)
+                    sheet.fill(level, x - VSS_RAIL / 2, lines["vss"] - TAIL_RAIL / 2, x + VSS_RAIL / 2, lines["vss"] + TAIL_RAIL / 2)
     sheet.hline(4, 0, tile, frame.nbias, 1.1)
 
     # pair sources down to the tail drains, on metal4 past the lower drain line. The metal4 runs on
@@ -635,22 +648,37 @@ def main():
     top.hline(4, tap[0] - 0.2, centre_tap[0] + 0.35, route, 0.4)
     top.vline(4, tap[0], tap[1] - 0.35, route + 0.2, 0.4)
 
-    # vss enters at both ends on metal5, which covers the tail rows in two bands narrower than the
-    # 30 um that would need slits, through the centre tap capacitor's bottom plate and either side
-    # of its top plate's tap. Via stacks join it to the metal2 rails of the tail rows along their
-    # length and at the inner tile edges, and metal3 straps join the two rails from S1 on. The
-    # tails take nbias from la_bias, so any rise of their sources above the pins takes current off
-    # them: at ff_cold the metal2 rails alone let the sources rise by up to 9.6 mV, this by 2.3 mV.
+    # vss on metal5 over the tail rows, in two bands through the centre tap capacitor's bottom plate
+    # and either side of its top plate's tap. Via stacks join it to the metal2 rails of the tail
+    # rows along their length and at the inner tile edges, and metal3 straps join the two rails
+    # from S1 on.
     rails = [frame.tail_lines(y, [])["vss"] for y in frame.tail_rows]
     for low, high in ((RING + 0.4, tap[1] - 0.8), (tap[1] + 0.9, frame.middle(INPUT_STAGE) - 2.4)):
         top.box(METAL[5], 0, low, width, high)
     for x in origins[1:]:
         heights = rails if x >= entry else rails[1:]
         if len(heights) > 1:
-            top.vline(3, x, rails[0] - VSS_RAIL / 2, rails[1] + VSS_RAIL / 2, VSS_RAIL)
+            top.vline(3, x, rails[0] - TAIL_RAIL / 2, rails[1] + TAIL_RAIL / 2, VSS_RAIL)
         for y in heights:
             for level in (2, 3, 4):
-                top.fill(level, x - VSS_RAIL / 2, y - VSS_RAIL / 2, x + VSS_RAIL / 2, y + VSS_RAIL / 2)
+                top.fill(level, x - VSS_RAIL / 2, y - TAIL_RAIL / 2, x + VSS_RAIL / 2, y + TAIL_RAIL / 2)
+
+    # metal4 doubles the metal5 over the tail rows, either side of nbias and around the centre tap's
+    # riser, 0.6 um off both for the wide-metal space (M4.f). The wiring check takes every topvia1
+    # as a cluster of its own, which a single cut fails at the tails' 1.4 mA, so vss stays below
+    # topmetal1.
+    low, high = frame.nbias - 1.15, frame.nbias + 1.15
+    upper = frame.middle(INPUT_STAGE) - 2.4
+    for box in ((0, RING + 0.4, width, low), (0, high, tap[0] - 0.85, upper), (tap[0] + 0.85, high, width, upper)):
+        top.box(METAL[4], *box)
+
+    # vdd's metal2 rail is doubled on metals 3 to 5 with cuts along its whole length, under a
+    # topmetal1 band
+    for level in (2, 3, 4):
+        top.fill(level, 0, frame.vdd - VDD_RAIL / 2, width, frame.vdd + VDD_RAIL / 2)
+    roof = frame.vdd + VDD_RAIL / 2
+    top.box(METAL[6], 0, roof - 20.0, width, roof)
+    top.tops(0, frame.vdd - VDD_RAIL / 2, width, frame.vdd + VDD_RAIL / 2)
 
     # the ptap rings join the rails once, at the left end, so that no rail current runs in their metal1
     top.cuts(1, RING / 2, rails[1], 1, fit(VSS_RAIL), (0.01, 0.05))
@@ -664,10 +692,10 @@ def main():
     top.hline(4, plate[0] - 0.2, sources["sourcen"][0] + 0.2, plate[1], 0.4)
     top.hline(4, right - 0.35, sources["sourcep"][0] + 0.2, sources["sourcep"][1], 0.4)
 
-    # ports, the supplies at both ends of their rails, vss on its metal5
+    # ports, the supplies at both ends, vss on its metal5 and vdd on its topmetal1
     for x in (0.3, width - 0.3):
         top.label(5, "vss", x, rails[1])
-        top.label(2, "vdd", x, frame.vdd)
+        top.label(6, "vdd", x, roof - 10.0)
     top.label(4, "nbias", 0.2, frame.nbias)
     top.label(3, "gn", 0.05, ports["above"][1])
     top.label(3, "gp", 0.05, ports["below"][1])

@@ -63,9 +63,12 @@ the cuts and width that its branch current at ff_cold needs under the kit's life
 (SG13G2 Process Specification, section 2.15, 11 years at 105 C). The script takes these
 currents, from `layout/currents.toml`, rounded up. The vdd rail over the loads and the two vss
 rails through the tail rows run the length of the cell and are wide enough for half of the
-whole supply current. vss enters at both ends on Metal5, which covers the tail rows and meets
-the rails through via stacks every 5 um, and the ptap rings join vss at one point only, so
-that no tail current flows in their metal1. nbias runs on Metal4 between the tail rows. Inner
+whole supply current. Each vss rail is 5.4 um tall, so that every tail source strip meets it
+through a column of 13 Via1 cuts. vss enters at both ends on Metal5, which covers the tail rows
+together with Metal4 and meets the rails through via stacks every 5 um, and the ptap rings join
+vss at one point only, so that no tail current flows in their metal1. nbias runs on Metal4
+between the tail rows. vdd enters at both ends on TopMetal1, a 20 um band over the vdd rail,
+which is doubled on Metal3 to Metal5 with cuts along its whole length. Inner
 nets carry text labels with the names that the extraction gives them (xs2_tail, a2p,
 xgm_otail and so on).
 
@@ -81,20 +84,27 @@ each array at 9 ohm a cut and the metal between them, from the head up to the fi
 branches.
 
 A resistance extraction of the drawing (Magic's per-finger netlist with `parasitics = "rc"`)
-was run once through the ac bench against the same netlist without resistance. Magic's
-netlist takes vss at one pin, so a second run also joins the pins to the network at the right
-end of the cell, and a third joins every vss node, to separate the supply from the rest.
+is run through the ac bench against the same netlist without resistance. Magic's netlist
+takes each supply at one pin, so the pins are also joined to the network at the right end of
+the cell. The first drawing had 2.55 um vss rails, Metal5 alone over the tail rows and vdd on
+its Metal2 rail, and one of its runs joins every vss node, to separate the supply from the
+rest. The tail-source rise is that of the highest tail source at ff_cold.
 
-| la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold |
-|---|---|---|---|
-| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1334 MHz | 7.82 to 7.84 dB |
-| with resistance, fed at the left pins | 45.61 dB, 946 MHz | 49.44 dB, 1319 MHz | 7.39 to 7.49 dB |
-| with resistance, fed at both ends | 46.36 dB, 952 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB |
-| with resistance, vss nodes joined | 46.71 dB, 955 MHz | 51.74 dB, 1333 MHz | 7.79 to 7.87 dB |
+| la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold | Tail-source rise |
+|---|---|---|---|---|
+| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1334 MHz | 7.82 to 7.84 dB | |
+| first drawing, fed at the left pins | 45.61 dB, 946 MHz | 49.44 dB, 1319 MHz | 7.39 to 7.49 dB | |
+| first drawing, fed at both ends | 46.36 dB, 952 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB | 2.31 mV |
+| first drawing, vss nodes joined | 46.71 dB, 955 MHz | 51.74 dB, 1333 MHz | 7.79 to 7.87 dB | |
+| present drawing, fed at both ends | 46.55 dB, 954 MHz | 51.36 dB, 1332 MHz | 7.72 to 7.80 dB | 1.27 mV |
 
 The wiring inside the stages moves the gain by 0.1 dB or less. What remains is the rise of
-vss at the tails' sources, up to 2.3 mV at ff_cold with both ends fed, which takes current off
-every tail because the tails take nbias from la_bias.
+vss at the tails' sources, which takes current off every tail because the tails take nbias
+from la_bias. About 0.3 mV of the 1.27 mV lies between a source and its rail, in the Via1
+column and the source strip, and the rest along the rails and bands. TopMetal1 bands over
+the tail rows would take most of the rest, but the wiring check counts each TopVia1 as a
+cluster of its own, and a single cut fails the tails' 1.40 mA at 1.4 mA a cut, so vss stays
+below TopMetal1. vdd sags by up to 9.3 mV at ff_cold, against 15.7 mV on the first drawing.
 
 Summing every extracted wiring capacitor on a net, each stage output carries 21.3 to 21.6 fF
 (30.5 to 30.8 fF on S1's outputs, 14.0 fF on sp and sn), 6 fF more than with single vias,
