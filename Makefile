@@ -93,12 +93,14 @@ model-records: setup extract model
 		-j $(JOBS) --out build/records/run > build/records/records.txt 2>&1
 	$(PYTHON) model/table.py build/records/records.txt
 
-# the datasheet's plots and results table, from the last `make signoff` and `make model-records`
+# the datasheet's plots, results table and loss-of-signal levels, from the last `make signoff`
+# and `make model-records`
 plots:
 	$(PYTHON) doc/plots.py build/signoff/telmar_limit build/records/records.txt
 
 results:
 	$(PYTHON) doc/results.py build/signoff
+	$(PYTHON) doc/los_levels.py build/signoff
 
 clean:
 	rm -rf build

@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
+import los_sweep  # noqa: E402
 import model_records  # noqa: E402
-from measure import rawfile  # noqa: E402
+from measure import los, rawfile  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "model"))
 import table  # noqa: E402
@@ -132,6 +133,24 @@ def duty(spec, records):
     figure.savefig(DOC / "duty.png")
 
 
+def loss_of_signal(spec):
+    """los against the output amplitude over the los bench's slow sweep at tt."""
+    folder = spec / "los" / "tt"
+    plot = rawfile.read(folder / "los.raw")[-1]
+    time = plot.scale.real
+    centres, amplitude = los.envelope(time, plot.vector("diff").real, los_sweep.UNIT_INTERVAL)
+    logic = np.interp(centres, time, plot.vector("v(los)").real)
+    top = int(np.argmax(amplitude))
+    figure, axes = pyplot.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(amplitude[:top] * 1e3, logic[:top], color="tab:blue", label="amplitude rising")
+    axes.plot(amplitude[top:] * 1e3, logic[top:], color="tab:orange", linestyle="--", label="amplitude falling")
+    axes.set_xlabel("output amplitude (mVppd, 127-bit peak to peak)")
+    axes.set_ylabel("los (V)")
+    axes.legend(loc="center left")
+    figure.tight_layout()
+    figure.savefig(DOC / "los.png")
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: doc/plots.py SIGNOFF_RUN_FOLDER RECORDS.txt")
@@ -141,7 +160,8 @@ def main():
     gain(spec)
     eyes(spec)
     duty(spec, sys.argv[2])
-    print("wrote doc/gain.png, doc/eyes.png and doc/duty.png")
+    loss_of_signal(spec)
+    print("wrote doc/gain.png, doc/eyes.png, doc/duty.png and doc/los.png")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ SOURCES = {
     "startup": "schematic (la_bias)",
     "filter": "schematic (la_lpf)",
     "model": "model",
+    "los": "schematic (la_los, la_buffer, la_bias)",
+    "los_sequence": "extracted core, seeded noise",
 }
 ITEM = re.compile(r"^(-?[\d.]+(?:e[-+]?\d+)?) (.*?) ?\((.*?)\) at (.*?)(?:; .*)?$")
 
