@@ -310,10 +310,10 @@ Fix
    9.6 mV. The vss rails of the tail rows were then made 5.4 um tall, with 13 Via1 cuts on
    every source strip, Metal4 was laid under the Metal5 over the tail rows, and the vdd rail
    was doubled on Metal3 to Metal5 under a TopMetal1 band. The sources now rise by up to
-   1.27 mV and the gain falls by 0.26 dB at ss_hot and 0.35 dB at ff_cold, which is not yet
-   negligible. TopMetal1 over the tail rows is held back by the wiring check, which groups
-   cuts closer than 0.3 um and so counts each TopVia1 (0.42 um apart at least) as a single
-   cut, below the tails' 1.40 mA.
+   1.27 mV and the gain falls by 0.26 dB at ss_hot and 0.35 dB at ff_cold. Once the wiring
+   check grouped each cut layer at its own spacing, TopMetal1 bands were laid over the
+   Metal5 with TopVia1 arrays every 5 um. The sources now rise by up to 1.07 mV and the gain
+   falls by 0.24 dB at ss_hot and 0.28 dB at ff_cold, which is not yet negligible.
 
 Swing under mismatch at ss_cold
 -------------------------------

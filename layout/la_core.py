@@ -664,13 +664,27 @@ def main():
                 top.fill(level, x - VSS_RAIL / 2, y - TAIL_RAIL / 2, x + VSS_RAIL / 2, y + TAIL_RAIL / 2)
 
     # metal4 doubles the metal5 over the tail rows, either side of nbias and around the centre tap's
-    # riser, 0.6 um off both for the wide-metal space (M4.f). The wiring check takes every topvia1
-    # as a cluster of its own, which a single cut fails at the tails' 1.4 mA, so vss stays below
-    # topmetal1.
+    # riser, 0.6 um off both for the wide-metal space (M4.f)
     low, high = frame.nbias - 1.15, frame.nbias + 1.15
     upper = frame.middle(INPUT_STAGE) - 2.4
     for box in ((0, RING + 0.4, width, low), (0, high, tap[0] - 0.85, upper), (tap[0] + 0.85, high, width, upper)):
         top.box(METAL[4], *box)
+
+    # topmetal1 over the metal5 bands, 1.7 um clear of the centre tap capacitor's top plate and
+    # its lead for TM1.b. The bands stay apart over the gap between the metal5 bands, because
+    # topmetal1 wider than 30 um needs slits (Slt.c). Beside the capacitor the topmetal1 covers
+    # the left end and joins the bands over its top. Topvia1 arrays three cuts wide stand every
+    # 5 um along both bands.
+    bands = ((RING + 0.4, tap[1] - 0.8), (tap[1] + 0.9, upper))
+    left, clear, bridge = corner - 1.7, tap[0] + 0.8 + 1.7, 36.5 + 1.0 + 1.7
+    top.box(METAL[6], 0, RING + 0.4, left, upper)
+    top.box(METAL[6], 0, bridge, clear + 3.0, bridge + 10.8)
+    for low, high in bands:
+        top.box(METAL[6], clear, low, width, high)
+        top.tops(0, low, left, high)
+        for step in range(int((width - clear - 3.0) / 5.0) + 1):
+            x = clear + step * 5.0
+            top.tops(x, low, x + 3.0, high)
 
     # vdd's metal2 rail is doubled on metals 3 to 5 with cuts along its whole length, under a
     # topmetal1 band

@@ -109,7 +109,9 @@ currents, from `layout/currents.toml`, rounded up. The vdd rail over the loads a
 rails through the tail rows run the length of the cell and are wide enough for half of the
 whole supply current. Each vss rail is 5.4 um tall, so that every tail source strip meets it
 through a column of 13 Via1 cuts. vss enters at both ends on Metal5, which covers the tail rows
-together with Metal4 and meets the rails through via stacks every 5 um, and the ptap rings join
+together with Metal4 and meets the rails through via stacks every 5 um. TopMetal1 lies over
+the two Metal5 bands, joined to them by TopVia1 arrays three cuts wide every 5 um, and passes
+over the centre tap capacitor to reach the left end. The ptap rings join
 vss at one point only, so that no tail current flows in their metal1. nbias runs on Metal4
 between the tail rows. vdd enters at both ends on TopMetal1, a 20 um band over the vdd rail,
 which is doubled on Metal3 to Metal5 with cuts along its whole length. Inner
@@ -136,19 +138,20 @@ rest. The tail-source rise is that of the highest tail source at ff_cold.
 
 | la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold | Tail-source rise |
 |---|---|---|---|---|
-| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1334 MHz | 7.82 to 7.84 dB | |
+| capacitance only | 46.81 dB, 962 MHz | 51.70 dB, 1333 MHz | 7.82 to 7.84 dB | |
 | first drawing, fed at the left pins | 45.61 dB, 946 MHz | 49.44 dB, 1319 MHz | 7.39 to 7.49 dB | |
 | first drawing, fed at both ends | 46.36 dB, 952 MHz | 50.96 dB, 1330 MHz | 7.64 to 7.74 dB | 2.31 mV |
 | first drawing, vss nodes joined | 46.71 dB, 955 MHz | 51.74 dB, 1333 MHz | 7.79 to 7.87 dB | |
-| present drawing, fed at both ends | 46.55 dB, 954 MHz | 51.36 dB, 1332 MHz | 7.72 to 7.80 dB | 1.27 mV |
+| Metal4 and Metal5 over the tail rows, fed at both ends | 46.55 dB, 954 MHz | 51.36 dB, 1332 MHz | 7.72 to 7.80 dB | 1.27 mV |
+| present drawing, TopMetal1 added, fed at both ends | 46.58 dB, 953 MHz | 51.42 dB, 1331 MHz | 7.73 to 7.81 dB | 1.07 mV |
 
 The wiring inside the stages moves the gain by 0.1 dB or less. What remains is the rise of
 vss at the tails' sources, which takes current off every tail because the tails take nbias
-from la_bias. About 0.3 mV of the 1.27 mV lies between a source and its rail, in the Via1
-column and the source strip, and the rest along the rails and bands. TopMetal1 bands over
-the tail rows would take most of the rest, but the wiring check counts each TopVia1 as a
-cluster of its own, and a single cut fails the tails' 1.40 mA at 1.4 mA a cut, so vss stays
-below TopMetal1. vdd sags by up to 9.3 mV at ff_cold, against 15.7 mV on the first drawing.
+from la_bias. About 0.3 mV of the rise lies between a source and its rail, in the Via1
+column and the source strip. The TopMetal1 bands lowered the highest rise from 1.27 to
+1.07 mV, and the gain now falls by 0.24 dB at ss_hot and 0.28 dB at ff_cold. Magic's
+network joins neighbouring via stacks, 5 um apart under the bands, through about 0.2 ohm,
+far more than the sheets between them, so the extraction may overstate what remains. vdd sags by up to 9.3 mV at ff_cold, against 15.7 mV on the first drawing.
 
 Summing every extracted wiring capacitor on a net, each stage output carries 21.3 to 21.6 fF
 (30.5 to 30.8 fF on S1's outputs, 14.0 fF on sp and sn), 6 fF more than with single vias,
