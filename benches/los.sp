@@ -1,25 +1,29 @@
 telmar_limit loss-of-signal detector, PRBS7 swept slowly through both trip points and back
 .include benches/los_sweep.inc
-.param phase=1 held_nbuf=0 quiet_offset=0.036
+.include circuits/la_stage.spice
+.param phase=1 held_nbuf=0 held_nbias=0 quiet_offset=0.036 s6_load=460
 
-* s6 stand-in: the pattern behind s6's rsil loads at s6's output common mode, after a
-* stretch of no data that carries the output's worst static offset and its noise
+* s6 itself, driven at s5's output common mode, so that its edges and its limited swing are
+* the corner's own. the output's worst static offset and its noise go into s6's loads as
+* current, since s6's gain would scale them by corner
 vcm cm 0 {vdd-0.26}
 vstatic static 0 0
-bdp dp cm v = (v(pattern)*v(envelope) + v(static) + v(quiet)*quiet_offset + v(noise))/2
-bdn dn cm v = -(v(pattern)*v(envelope) + v(static) + v(quiet)*quiet_offset + v(noise))/2
+bdp dp cm v = (v(pattern)*v(envelope) + v(static))/2
+bdn dn cm v = -(v(pattern)*v(envelope) + v(static))/2
 vacp dp dpac dc 0 ac 0.5
 vacn dn dnac dc 0 ac -0.5
-xrsp dpac sp 0 rsil w=1u l=77.5u
-xrsn dnac sn 0 rsil w=1u l=77.5u
-cwsp sp 0 15f
-cwsn sn 0 15f
+xs6 vdd 0 dpac dnac sp sn nbias la_stage units=4
+bqp sp 0 i = -(v(quiet)*quiet_offset + v(noise))/(2*s6_load)
+bqn sn 0 i = (v(quiet)*quiet_offset + v(noise))/(2*s6_load)
+cwsp sp 0 29f
+cwsn sn 0 29f
 
-* la_bias sets nbuf in the first pass only; the sweep holds it at that value, which
-* saves two thirds of the transient's time
+* la_bias sets nbias and nbuf in the first pass only; the sweep holds them at those values,
+* which saves two thirds of the transient's time
 .if (phase == 1)
 xbias vdd 0 nbias nbuf la_bias
 .else
+vnbias nbias 0 {held_nbias}
 vnbuf nbuf 0 {held_nbuf}
 .endif
 xbuf vdd 0 sp sn nbuf outp outn la_buffer
@@ -52,18 +56,18 @@ print load_ff
 * as the data makes them. each slow ramp spans the inputs whose static output lies within a
 * window about the trip's static output, scaled by the detector's reading of data.
 alter vquiet dc = 0
-dc vstatic 0 -0.5 -0.004
+dc vstatic 0 -0.3 -0.003
 let logic = v(los) / v(vlos)
 let output = abs(v(outp) - v(outn))
 meas dc negative_deassert find output when logic=0.5 fall=1
 set rising = $curplot
-dc vstatic -0.5 0 0.004
+dc vstatic -0.3 0 0.003
 let logic = v(los) / v(vlos)
 let output = abs(v(outp) - v(outn))
 meas dc negative_assert find output when logic=0.5 rise=1
 set falling = $curplot
 
-dc vstatic 0 0.5 0.004
+dc vstatic 0 0.3 0.003
 let logic = v(los) / v(vlos)
 let output = v(outp) - v(outn)
 meas dc positive_deassert find output when logic=0.5 fall=1
@@ -79,7 +83,7 @@ meas dc up_from when below=1 rise=1
 meas dc up_to when above=1 rise=1
 set rising = $curplot
 
-dc vstatic 0.5 0 -0.004
+dc vstatic 0.3 0 -0.003
 let logic = v(los) / v(vlos)
 let output = v(outp) - v(outn)
 meas dc positive_assert find output when logic=0.5 rise=1
@@ -92,15 +96,19 @@ set falling = $curplot
 
 setplot const
 let held = {$bias}.v(nbuf)
+let held_bias = {$bias}.v(nbias)
 let up_from = {$rising}.up_from
 let up_to = {$rising}.up_to
 let down_from = {$falling}.down_from
 let down_to = {$falling}.down_to
+let low = down_to / 2
 alterparam held_nbuf = $&held
+alterparam held_nbias = $&held_bias
 alterparam up_from = $&up_from
 alterparam up_to = $&up_to
 alterparam down_from = $&down_from
 alterparam down_to = $&down_to
+alterparam low = $&low
 alterparam phase = 2
 reset
 
@@ -108,6 +116,6 @@ tran 50p $&sweep_stop 0 400p
 let diff = v(outp) - v(outn)
 let supply = -i(vlos)
 set filetype=binary
-write los.raw diff v(los) supply v(envelope) v(xlos.det) v(xlos.ref)
+write los.raw diff v(outp) v(outn) v(xlos.rect) v(los) supply v(envelope) v(xlos.det) v(xlos.ref)
 .endc
 .end

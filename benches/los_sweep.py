@@ -12,8 +12,7 @@ UNIT_INTERVAL = 0.8e-9
 EDGE_UI = 0.3
 PERIOD_BITS = 127
 
-# differential peak amplitude behind s6's loads (V)
-LOW = 0.10
+# differential peak amplitude at s6's input (V), s5's limited swing at tt
 FULL = 0.525
 
 # static output of each data trip against that of the static trip, and the slow window either side
@@ -23,16 +22,16 @@ WINDOW_DB = 0.45
 
 # segments (s); each slow ramp starts after a hold that lets the filter catch up
 SEGMENTS = (
-    ("quiet", 0.5e-6),
-    ("settle_up", 0.6e-6),
+    ("quiet", 0.4e-6),
+    ("settle_up", 0.45e-6),
     ("up", 1.5e-6),
     ("to_full", 0.15e-6),
     ("full", 0.3e-6),
     ("to_down", 0.15e-6),
-    ("settle_down", 0.6e-6),
+    ("settle_down", 0.45e-6),
     ("down", 1.5e-6),
-    ("to_low", 0.2e-6),
-    ("end", 0.3e-6),
+    ("to_low", 0.15e-6),
+    ("end", 0.25e-6),
 )
 
 # no data: noise behind s6's loads, about 33 mv rms differential at the output at tt
@@ -98,8 +97,8 @@ def envelope():
         (parts["settle_down"][0], "{down_from}"),
         (parts["down"][0], "{down_from}"),
         (parts["down"][1], "{down_to}"),
-        (parts["end"][0], f"{LOW:g}"),
-        (parts["end"][1], f"{LOW:g}"),
+        (parts["end"][0], "{low}"),
+        (parts["end"][1], "{low}"),
     ]
 
 
@@ -111,7 +110,7 @@ def main():
     lines.append(f"venvelope envelope 0 dc 0 pwl({points})")
     quiet = segments()["quiet"][1]
     lines.append(f"vquiet quiet 0 dc 1 pwl(0 1 {quiet:.6e} 1 {quiet + 10e-9:.6e} 0)")
-    lines.append(".param up_from=0.2 up_to=0.3 down_from=0.2 down_to=0.15")
+    lines.append(".param up_from=0.2 up_to=0.3 down_from=0.2 down_to=0.15 low=0.05")
     lines.append(f".csparam deassert_ratio={DEASSERT_RATIO:g} assert_ratio={ASSERT_RATIO:g}")
     lines.append(f".csparam window={10 ** (WINDOW_DB / 20):.6g}")
     lines.append(f".csparam sweep_stop={stop():.6e}")

@@ -6,8 +6,8 @@ xm2 vdd outn rect vss sg13_lv_nmos w=3u l=0.75u ng=1 ; equal to xm1
 xsink rect nbuf vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; 8 ua at tt; 0.41 v across it at ss, -20 c
 
 * filter
-xrf rect det vss rhigh w=0.5u l=50u ; 162 kohm
-xcf det vss cap_cmim w=20u l=20u ; 0.6 pf, about 150 ns with xp2's gate
+xrf rect det vss rhigh w=0.5u l=17u ; 55 kohm
+xcf det vss cap_cmim w=20u l=20u ; 0.6 pf, about 100 ns with xp2's gate at ss, -20 c
 
 * reference: the buffer's output common-mode drop less a copy of its tail current in rppd, so
 * both taps sit a fixed fraction of the limited swing above the output common mode
