@@ -5,7 +5,8 @@ telmar_limit loss-of-signal detector, PRBS7 swept slowly through both trip point
 
 * s6 itself, driven at s5's output common mode, so that its edges and its limited swing are
 * the corner's own. the output's worst static offset and its noise go into s6's loads as
-* current, since s6's gain would scale them by corner
+* current, since s6's gain would scale them by corner; s6_load is its output resistance at tt,
+* the rsil loads with the pair's r_o
 vcm cm 0 {vdd-0.26}
 vstatic static 0 0
 bdp dp cm v = (v(pattern)*v(envelope) + v(static))/2
@@ -15,6 +16,7 @@ vacn dn dnac dc 0 ac -0.5
 xs6 vdd 0 dpac dnac sp sn nbias la_stage units=4
 bqp sp 0 i = -(v(quiet)*quiet_offset + v(noise))/(2*s6_load)
 bqn sn 0 i = (v(quiet)*quiet_offset + v(noise))/(2*s6_load)
+* wiring: the 15 ff estimate between the blocks and the 14 ff extracted at s6's outputs
 cwsp sp 0 29f
 cwsn sn 0 29f
 
@@ -116,6 +118,6 @@ tran 50p $&sweep_stop 0 400p
 let diff = v(outp) - v(outn)
 let supply = -i(vlos)
 set filetype=binary
-write los.raw diff v(outp) v(outn) v(xlos.rect) v(los) supply v(envelope) v(xlos.det) v(xlos.ref)
+write los.raw diff v(los) supply v(envelope) v(xlos.det) v(xlos.ref)
 .endc
 .end

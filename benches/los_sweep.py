@@ -34,7 +34,7 @@ SEGMENTS = (
     ("end", 0.25e-6),
 )
 
-# no data: noise behind s6's loads, about 33 mv rms differential at the output at tt
+# no data: noise into s6's loads, about 32 mv rms differential at the output at tt
 NOISE_RMS = 0.0306
 NOISE_STEP = 0.4e-9
 NOISE_SEED = 1

@@ -6,13 +6,13 @@ xm2 vdd outn rect vss sg13_lv_nmos w=3u l=0.75u ng=1 ; equal to xm1
 xsink rect nbuf vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; 8 ua at tt; 0.41 v across it at ss, -20 c
 
 * filter
-xrf rect det vss rhigh w=0.5u l=17u ; 55 kohm
+xrf rect det vss rhigh w=0.5u l=18u ; 58 kohm
 xcf det vss cap_cmim w=20u l=20u ; 0.6 pf, about 100 ns with xp2's gate at ss, -20 c
 
 * reference: the buffer's output common-mode drop less a copy of its tail current in rppd, so
 * both taps sit a fixed fraction of the limited swing above the output common mode
-xra vdd high vss rppd w=4u l=21.3u ; 1.4 kohm, deassert tap 104 mv above the common mode at tt
-xrb high low vss rppd w=4u l=2.23u ; 22 mv lower for the assert tap
+xra vdd high vss rppd w=4u l=21.2u ; 1.39 kohm, deassert tap 105 mv above the common mode at tt
+xrb high low vss rppd w=4u l=2.3u ; 23 mv lower for the assert tap
 xdiode low low drain vss sg13_lv_nmos w=8u l=0.13u ng=2 ; output-pair fingers, so xcopy's drain sits within about 10 mv of the buffer tail's
 xcopy drain nbuf vss vss sg13_lv_nmos w=40u l=0.5u ng=2 ; two buffer tail fingers, 136 ua at tt; narrower fingers carry less than their share
 

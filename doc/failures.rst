@@ -599,3 +599,57 @@ Cause
 
 Fix
    The sinks went back to one 4 um finger at 0.5 um.
+
+Late deassert of the whole amplifier at the slow corners
+---------------------------------------------------------
+
+Symptom
+   In the whole-amplifier sequence at ss_cold, los stayed high for all 500 ns of 5 mVpp
+   PRBS7, and at ss_hot it fell 384 ns after the data began (262 ns at tt, 177 to 219 ns at
+   the fast corners). The output carried 522 mVppd at a common mode of 0.808 V at ss_cold,
+   where la_los's own bench put the deassert at 0.86 of a 546 mVppd limited swing.
+
+Cause
+   The sequence's outputs at ss_cold, replayed into la_los alone, settle about 10 mV above the
+   deassert reference at the followers' sources, close to the 12 mV that the bench's full
+   drive gives, so the detector reads the chain's data much as the bench's. The filter was
+   the cause. Its 162 kohm of rhigh made a time constant of about 220 ns at ss_cold, so the
+   detector needed two time constants to cover the last 10 mV of a 56 mV step, and the
+   comparator about 50 ns more at that small overdrive. The bench's slow ramps show the time
+   constant only as lag, about 0.1 dB on each trip point.
+
+   S6 itself in place of the bench's stand-in (a PWL behind S6's rsil loads) moved every trip
+   point by 1 % or less, at every corner.
+
+Fix
+   rhigh of 58 kohm. Before the choice, the replayed outputs gave these falls at ss_cold with
+   the taps unchanged.
+
+   ==========================================  ================================
+   Filter and comparator                       Fall after the data starts
+   ==========================================  ================================
+   162 kohm, 12 uA comparator tail             none within 500 ns
+   81 kohm, 12 uA                              302 ns
+   81 kohm, 24 uA                              264 ns
+   55 kohm, 12 uA                              233 ns
+   ==========================================  ================================
+
+   With 55 kohm (17 um) the sequence's transient operating point at ss_cold failed ("timestep
+   too small" after gmin and source stepping), and with 16 um as well. 18 um and 20 um
+   converged at every corner with either sign of offset, so the resistor is 18 um long.
+
+   With less lag the hysteresis at ff_cold shrank to 2.25 dB and the assert at ff_hot read
+   0.578, so both taps were raised by about 1 mV and moved 1 mV further apart (upper rppd
+   21.2 um, lower 2.3 um). The sequence
+   now falls 219 ns after the data starts at ss_cold and 165 ns at ss_hot.
+
+   The bench now drives la_buffer from S6 itself (la_stage with four units), with the no-data
+   offset and noise injected as current into S6's loads. Its holds are shorter, so a run costs
+   no more CPU than before (86 s against 89 s a corner in a five-corner run).
+
+   The trip fractions still spread by about 0.07 over the corners, since the buffer steers
+   between 0.48 and 0.53 of its tail at full drive, and half the mean magnitude of the
+   differential output ranges from 0.42 to 0.47 of the common-mode drop across the loads.
+   The rppd reference does not follow that. An
+   assert of 0.58 or more, a deassert of 0.86 or less and 2.3 dB of hysteresis together leave
+   about 0.1 dB at the extreme corners.

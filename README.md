@@ -46,14 +46,14 @@ la_buffer are schematics; the worst is over the five corners of the locked limit
 
 la_los (`circuits/la_los.spice`) watches the buffer outputs and holds los high while the signal
 is lost. Two NMOS followers on outp and outn share a source node that follows the higher output,
-and 162 kohm of rhigh with 0.6 pF of cap_cmim and the comparator's gate average it with a time
-constant near 150 ns. A third follower takes one of two taps of a reference string: two fingers
-of the buffer's tail on nbuf, with their drain held near the tail's, draw their current through
-rppd from vdd. The taps therefore sit above the output common mode by the buffer's load drop less
+and 58 kohm of rhigh with 0.6 pF of cap_cmim and the comparator's gate average it with a time
+constant near 100 ns at ss_cold. A third follower takes one of two taps of a reference string:
+two fingers of the buffer's tail on nbuf, with their drain held near the tail's, draw their
+current through rppd from vdd. The taps therefore sit above the output common mode by the buffer's load drop less
 a copy of it, a fixed fraction of the limited swing over process and temperature. A two-stage
 PMOS-input comparator sets los through three inverters, and los selects the tap, so the trip
 level is higher while the signal is lost. los never squelches the output, since the detector
-reads the output. It is not yet instantiated in telmar_limit.
+reads the output.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -62,29 +62,32 @@ reads the output. It is not yet instantiated in telmar_limit.
 | nbuf | input | la_bias's buffer tail bias |
 | los | output | CMOS, high while the signal is lost |
 
-The `los` bench drives la_buffer, biased by la_bias, from a stand-in for S6 (PRBS7 at
-1.25 Gb/s behind S6's rsil loads) into the usual 100 ohm and 0.3 pF a side, with la_los on the
-outputs and 50 fF on los. After 0.5 us with no data, 44 mV of static offset and 33 mV rms of
-noise at the output, the amplitude rises slowly through the deassert level to full drive and
-falls slowly through the assert level. A DC sweep of the same circuit places the slow parts, and
-the post script measures the output's peak-to-peak over 127-bit windows and the amplitude at
-each los edge. The limited swing is the amplitude at full drive. A run takes about 85 s of CPU.
+The `los` bench drives la_buffer, biased by la_bias, from S6 itself (la_stage with four units,
+fed PRBS7 at 1.25 Gb/s at S5's output common mode), so the buffer sees S6's edges and limited
+swing at each corner. The buffer drives the usual 100 ohm and 0.3 pF a side, with la_los on the
+outputs and 50 fF on los. After 0.4 us with no data, 44 mV of static offset and 32 mV rms of
+noise at the output at tt, injected as current into S6's loads, the amplitude rises slowly
+through the deassert level to full drive and falls slowly through the assert level. A DC sweep
+of the same circuit places the slow parts, and the post script measures the output's
+peak-to-peak over 127-bit windows and the amplitude at each los edge. The limited swing is the
+amplitude at full drive. A run takes about 85 s of CPU.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Assert, fraction of the limited swing | 0.55 or more | 0.606 | 0.619 | 0.641 | 0.587 | 0.576 |
-| Deassert, fraction of the limited swing | 0.9 or less | 0.815 | 0.854 | 0.860 | 0.778 | 0.785 |
-| Hysteresis | 2 to 6 dB | 2.57 | 2.79 | 2.55 | 2.45 | 2.70 |
+| Assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.622 | 0.653 | 0.600 | 0.582 |
+| Deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.858 | 0.854 | 0.781 | 0.789 |
+| Hysteresis | 2 to 6 dB | 2.50 | 2.79 | 2.33 | 2.29 | 2.64 |
 | Supply current | 0.4 mA or less | 0.181 | 0.171 | 0.144 | 0.193 | 0.226 |
+| Load on outp and outn | 15 fF or less | 12.5 | 12.1 | 11.0 | 13.4 | 14.1 |
 
 The ramps move the output by about 0.5 dB/us. With the taps held by the planted fault
-`tests/faults/los_no_hysteresis.patch`, the hysteresis reads 0.36 dB at tt, so each trip point
-lags its ramp by about 0.18 dB and the hysteresis above reads high by as much as twice that.
-Under mismatch the trip points move together, by 4.5 % (deassert) and 6.7 % (assert) one
-sigma in eight samples at tt, while the hysteresis stays within 2.4 to 3.0 dB. Two of the eight
-samples put the assert below 0.55, and no row holds the detector under mismatch yet. By the
-area scaling of threshold mismatch, most of the spread comes from the followers, whose size
-the 15 fF load budget caps, and from the tail copy.
+`tests/faults/los_no_hysteresis.patch`, the hysteresis reads 0.20 dB at tt, so each trip point
+lags its ramp by about 0.1 dB and the hysteresis above reads high by as much as twice that.
+Under mismatch, with the former 162 kohm filter, the trip points move together, by 4.5 %
+(deassert) and 6.7 % (assert) one sigma in eight samples at tt, while the hysteresis stays
+within 2.4 to 3.0 dB. Two of the eight samples put the assert below 0.55, and no row holds the
+detector under mismatch yet. By the area scaling of threshold mismatch, most of the spread comes
+from the followers, whose size the 15 fF load budget caps, and from the tail copy.
 
 ## Layout
 
