@@ -640,8 +640,19 @@ Fix
 
    With less lag the hysteresis at ff_cold shrank to 2.25 dB and the assert at ff_hot read
    0.578, so both taps were raised by about 1 mV and moved 1 mV further apart (upper rppd
-   21.2 um, lower 2.3 um). The sequence
-   now falls 219 ns after the data starts at ss_cold and 165 ns at ss_hot.
+   21.2 um, lower 2.3 um). The sequence then passes at every corner.
+
+   =======  ===========  ================================  ===============================
+   Corner   Edge errors  Fall after the data starts (ns)   Rise after the data ends (ns)
+   =======  ===========  ================================  ===============================
+   tt       0            130                               73
+   ss_hot   0            165                               89
+   ss_cold  0            219                               85
+   ff_cold  0            100                               59
+   ff_hot   0            85                                59
+   =======  ===========  ================================  ===============================
+
+   With -11.4 mV of input offset at tt it falls after 131 ns and rises after 71 ns.
 
    The bench now drives la_buffer from S6 itself (la_stage with four units), with the no-data
    offset and noise injected as current into S6's loads. Its holds are shorter, so a run costs
@@ -650,6 +661,6 @@ Fix
    The trip fractions still spread by about 0.07 over the corners, since the buffer steers
    between 0.48 and 0.53 of its tail at full drive, and half the mean magnitude of the
    differential output ranges from 0.42 to 0.47 of the common-mode drop across the loads.
-   The rppd reference does not follow that. An
-   assert of 0.58 or more, a deassert of 0.86 or less and 2.3 dB of hysteresis together leave
-   about 0.1 dB at the extreme corners.
+   The rppd reference does not follow that. An assert of 0.58 or more, a deassert of 0.86 or
+   less and 2.3 dB of hysteresis together leave about 0.1 dB at the extreme corners, and the
+   bench gives 2.29 dB at ff_cold.
