@@ -118,6 +118,7 @@ class Sweep:
     deassert_amplitude: float
     assert_time: float
     deassert_time: float
+    extra_edges: int
 
     @property
     def assert_fraction(self):
@@ -139,6 +140,7 @@ class Sweep:
             "limited_swing_mvppd": 1e3 * self.limited_swing,
             "assert_mvppd": 1e3 * self.assert_amplitude,
             "deassert_mvppd": 1e3 * self.deassert_amplitude,
+            "extra_edges": self.extra_edges,
         }
 
 
@@ -151,8 +153,9 @@ def sweep(time, output, los, unit_interval, threshold, full, bits=127, hysteresi
 
     output is the differential output (V) and los the detector's logic output, high while the
     signal is lost. full is the (start, stop) time of the hold at full drive, whose amplitude is
-    the limited swing. On the way up los must fall exactly once (deassert), on the way down rise
-    exactly once (assert), never switch during the hold, and be high at both ends.
+    the limited swing. los must be high at both ends, low through the hold, and never switch
+    during it. The deassert is its last fall on the way up and the assert its last rise on the
+    way down; any edge before those is counted in extra_edges.
     """
     time, output = _checked(time, output)
     _, los = _checked(time, los)
@@ -181,12 +184,14 @@ def sweep(time, output, los, unit_interval, threshold, full, bits=127, hysteresi
     down = [edge for edge in found if edge[0] > stop]
     if held:
         raise MeasurementError(f"los switches at full drive: {_describe(held)}")
-    if [direction for _, direction in up] != [FALL]:
-        raise MeasurementError(f"expected one fall of los as the amplitude rises, found {_describe(up)}")
-    if [direction for _, direction in down] != [RISE]:
-        raise MeasurementError(f"expected one rise of los as the amplitude falls, found {_describe(down)}")
+    if not up or up[-1][1] != FALL:
+        raise MeasurementError(f"los does not end low as the amplitude rises: {_describe(up)}")
+    if not down or down[-1][1] != RISE:
+        raise MeasurementError(f"los does not end high as the amplitude falls: {_describe(down)}")
 
-    deassert_time, assert_time = up[0][0], down[0][0]
+    # a detector that chatters near its threshold settles at its last edge, and every edge
+    # before that one is counted against it
+    deassert_time, assert_time = up[-1][0], down[-1][0]
     for moment in (deassert_time, assert_time):
         if not centres[0] <= moment <= centres[-1]:
             raise MeasurementError(f"los edge at {moment * 1e6:.4g} us lies outside the measured envelope")
@@ -196,6 +201,7 @@ def sweep(time, output, los, unit_interval, threshold, full, bits=127, hysteresi
         deassert_amplitude=float(np.interp(deassert_time, centres, amplitudes)),
         assert_time=assert_time,
         deassert_time=deassert_time,
+        extra_edges=len(up) + len(down) - 2,
     )
 
 

@@ -159,23 +159,39 @@ def test_inverted_los_fails(swept):
     time_up, _ = swept[2](DEASSERT)
     _, time_down = swept[2](ASSERT)
     swapped = waveforms.logic(time, [time[0] + 50e-9, time_up, time_down, time[-1] - 50e-9], first_high=True)
-    with pytest.raises(MeasurementError, match="one fall of los as the amplitude rises, found fall .*, rise"):
+    with pytest.raises(MeasurementError, match="does not end low as the amplitude rises: fall .*, rise"):
         measured(swept, swapped)
 
 
-def test_extra_edge_on_the_way_up_fails(swept):
+def test_extra_edges_on_the_way_up_are_counted(swept):
     up, _ = swept[2](0.15)
     los_voltage = detector(swept, extra=[up, up + 20e-9])
     found = los.edges(swept[0], los_voltage, THRESHOLD)
     assert len(found) == 4
-    with pytest.raises(MeasurementError, match="one fall .* found fall .*, rise .*, fall"):
-        measured(swept, los_voltage)
+    result = measured(swept, los_voltage)
+    assert result.extra_edges == 2
+    # the deassert is the last fall, where los stays low
+    assert result.deassert_amplitude == pytest.approx(2 * DEASSERT, rel=0.01)
 
 
-def test_extra_edge_on_the_way_down_fails(swept):
+def test_extra_edges_on_the_way_down_are_counted(swept):
     _, down = swept[2](0.12)
-    with pytest.raises(MeasurementError, match="one rise .* found rise .*, fall .*, rise"):
-        measured(swept, detector(swept, extra=[down, down + 20e-9]))
+    result = measured(swept, detector(swept, extra=[down, down + 20e-9]))
+    assert result.extra_edges == 2
+    assert result.assert_amplitude == pytest.approx(2 * 0.12, rel=0.01)
+
+
+def test_a_chattering_detector_without_hysteresis_reads_near_zero(swept):
+    time, _, passing, _ = swept
+    up, down = passing(0.2)
+    chatter = [up - 30e-9, up - 20e-9, up, down - 20e-9, down - 10e-9, down]
+    result = measured(swept, waveforms.logic(time, sorted(chatter), first_high=True))
+    assert result.extra_edges == 4
+    assert result.hysteresis_db == pytest.approx(0, abs=0.3)
+
+
+def test_clean_sweep_has_no_extra_edges(swept):
+    assert measured(swept, detector(swept)).extra_edges == 0
 
 
 def test_missing_assert_fails(swept):
