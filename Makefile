@@ -46,16 +46,19 @@ corners: setup extract
 	-signoff sim corners/crossed.toml eye -j $(JOBS) --out build/corners/eye > build/corners/eye.txt 2>&1
 	$(MAKE) corners-table
 
-# twelve fixed-seed mismatch samples of the 5 mVpp eye at the slow corners, outside CI
+# fixed-seed mismatch samples of the 5 mVpp eye at the slow corners, outside CI: 48 at
+# ss_cold, whose swing is closest to its limit, and twelve at ss_hot
 mismatch: setup extract
 	mkdir -p build/mismatch
-	-signoff sim $(CONFIG) eye --corner ss_hot,ss_cold --at vin_mvpp=5 --at rate_gbps=1.25 \
-		--samples 12 -j $(JOBS) --out build/mismatch/eye > build/mismatch/eye.txt 2>&1
+	-signoff sim $(CONFIG) eye --corner ss_cold --at vin_mvpp=5 --at rate_gbps=1.25 \
+		--samples 48 -j $(JOBS) --out build/mismatch/eye > build/mismatch/eye.txt 2>&1
+	-signoff sim $(CONFIG) eye --corner ss_hot --at vin_mvpp=5 --at rate_gbps=1.25 \
+		--samples 12 -j $(JOBS) --out build/mismatch/hot > build/mismatch/hot.txt 2>&1
 	$(MAKE) corners-table
 
 corners-table:
 	$(PYTHON) corners/table.py build/corners/locked.txt build/corners/tails.txt build/corners/blocks.txt build/corners/eye.txt \
-		$(wildcard build/mismatch/eye)
+		$(wildcard build/mismatch/eye build/mismatch/hot)
 
 pattern:
 	$(PYTHON) benches/onset_pattern.py

@@ -19,7 +19,8 @@ SETTLE_BITS = 64
 MEASURED_BITS = 127
 EDGE_UI = 0.3
 TOLERANCE_V = 0.1e-3
-MOST_TRIALS = 8
+# the nominal eye at ss_cold and 5 mVpp creeps up on its root and settles at the tenth trial
+MOST_TRIALS = 12
 
 TEMPLATE = """* {title}
 .include {header}

@@ -51,8 +51,8 @@ xcomp out vdd cap_cmim w=50u l=50u ; 3.8 pF dominant pole, 2.8 MHz crossover at 
 
 * beta multiplier
 xm1 n1 n1 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ; density and length of the pre-driver pair
-xm2 d2 n1 source vss sg13_lv_nmos w=128u l=0.13u ng=64 ; four times m1
-xrs source vss vss rppd w=8u l=4.7u ; 160 ohm, and the buffer's resistors are this one at other widths
+xm2 d2 n1 source vss sg13_lv_nmos w=512u l=0.13u ng=256 ; sixteen times m1, which puts 131 mv across r_s at ss, -20 c against 79 mv at four
+xrs source vss vss rppd w=4.78u l=4.7u ; 268 ohm, and the buffer's resistors are this one at other widths
 
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; as in la_bias_core
@@ -90,6 +90,6 @@ xsink gate n1 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; half of m1
 xtail source pg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ; about 5 ua
 xinp mirror inp source vdd sg13_lv_pmos w=160u l=0.5u ng=16 ; deep weak inversion keeps xtail out of triode at 1.08 v
 xinn out inn source vdd sg13_lv_pmos w=160u l=0.5u ng=16 ; equal to xinp
-xload mirror mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 ; long for gain
-xout out mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 ; equal to xload
+xload mirror mirror vss vss sg13_lv_nmos w=16u l=4u ng=1 ; long for gain, and 64 um2 because its offset sets the replica's current
+xout out mirror vss vss sg13_lv_nmos w=16u l=4u ng=1 ; equal to xload
 .ends la_bias_tail_amp
