@@ -10,7 +10,7 @@ nodes of the chain and the buffer were read at every locked corner and crossing.
 .. code-block:: none
 
    make corners      # crossings, about 40 CPU minutes
-   make mismatch     # twelve fixed-seed samples of the 5 mVpp eye at ss_hot and ss_cold
+   make mismatch     # 48 fixed-seed samples of the 5 mVpp eye at ss_cold and twelve at ss_hot
 
 Both targets rewrite ``doc/corners_table.rst`` with ``corners/table.py``. The crossings are the
 corners of ``corners/crossed.toml``, which holds the specification's limits as rows of its own
@@ -35,7 +35,11 @@ fast MOS and low-resistance passives at 1.08 V and 85 C, 0.5 dB above the gain r
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
-limit at ss_cold, the corner with the smallest nominal swing. With the beta multipliers
-eight reference currents wide and the buffer's replica four fingers wide, the lowest
-sample is 453 mVppd and the mean less three sigma 410 mVppd; with 4 um reference devices
-they were 423 and 341 mVppd.
+limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. With
+the buffer reference's M2 sixteen times its M1 and its amplifier's mirror 16 by 4 um, 46 of
+the 48 samples give a lowest swing of 447 mVppd (sample 30), a mean of 492 mVppd, a sigma of
+18.4 mVppd and a mean less three sigma of 437 mVppd. Twelve samples of the design before that
+change gave a sigma of 27.3 mVppd and a mean less three sigma of 410 mVppd, and with 4 um
+reference devices the lowest sample was 423 mVppd and the mean less three sigma 341 mVppd. In
+samples 34 and 43 the eye's filter search did not settle in twelve trials, so they have no
+figure; the failure notes say what was seen.

@@ -4,17 +4,17 @@ telmar-limit datasheet
 telmar-limit is a limiting amplifier hard macro for 1.25 Gb/s NRZ data in the receive path of
 an access-network optical transceiver, on IHP SG13G2 at 1.2 V. It takes 5 to 600 mVpp from a
 transimpedance amplifier and drives a CML output of at least 400 mVppd into 100 ohm
-differential. Six rsil-loaded NMOS pairs give about 49 dB of gain and 1.1 GHz or more of
+differential. Six rsil-loaded NMOS pairs give about 49 dB of gain and 1.06 GHz or more of
 bandwidth, an on-chip offset loop removes the input offset with no external capacitor, and a
 constant-gm bias whose resistor is rsil like the loads holds the gain over process and
-temperature.
+temperature. A loss-of-signal detector on the output raises los while the input is lost.
 
 .. image:: la_core_layout.png
    :width: 600
 
 The drawn core, la_core, holds the termination, the six stages and the loop's
-transconductor in 281.0 by 141.0 um. The bias (la_bias), the loop filter (la_lpf) and the
-output buffer (la_buffer) are schematics.
+transconductor in 281.0 by 141.0 um. The bias (la_bias), the loop filter (la_lpf), the
+output buffer (la_buffer) and the loss-of-signal detector (la_los) are schematics.
 
 Ports
 -----
@@ -27,6 +27,7 @@ vss         ground     substrate and return
 inp, inn    input      DC-coupled data, 100 ohm differential termination on chip with a decoupled
                        centre tap; the loop's correction current is sunk from these pins
 outp, outn  output     CML, rppd loads of 54 ohm to vdd, DC-coupled
+los         output     CMOS, high while the input is lost; drives 50 fF
 ==========  =========  ===========================================================================
 
 Operating conditions
@@ -53,17 +54,18 @@ Results
 
 Every figure below comes from ``make signoff`` (``signoff run`` on signoff/la_core.toml and
 signoff/telmar_limit.toml) at the commit named in the table, which ended in SIGNOFF PASS for
-both, with the datasheet and the loss-of-signal detector on the pending list. "extracted
-core" means la_core from its extracted layout, with la_bias, la_lpf and la_buffer as
-schematics and estimated wire loads between them. "model" means the Verilog-A model with its
-parameters measured in the same run. The locked rows of the specification come first and the
-project's own follow (bias_supply to model_f_low). core_bandwidth, from la_core's own
-configuration, closes the table. ``make results`` rewrites it.
+both, with the raw offset's stretch row and the detector's trip points under mismatch on the
+pending list. "extracted core" means la_core from its extracted layout, with la_bias, la_lpf,
+la_buffer and la_los as schematics and estimated wire loads between them. "model" means the
+Verilog-A model with its parameters measured in the same run. The locked rows of the
+specification come first and the project's own follow (bias_supply to los_current).
+core_bandwidth, from la_core's own configuration, closes the table. ``make results``
+rewrites it.
 
 .. include:: results_table.rst
 
-The limits not in the table are the specification's gain spread, 4.88 dB against 6 dB, and
-the power row's 26.2 mW at tt, which the table gives as its worst.
+The limits not in the table are the specification's gain spread, 4.85 dB against 6 dB, and
+the power row's 26.5 mW at tt, which the table gives as its worst.
 
 Gain and bandwidth
 ------------------
@@ -80,11 +82,11 @@ same run, and the schematic column from ``signoff sim signoff/telmar_limit.toml 
 Corner   Gain      Bandwidth,         Bandwidth,          Bandwidth,       Model error
                    extracted core     la_core schematic   model
 =======  ========  =================  ==================  ===============  ============
-tt       49.29 dB  1284 MHz           1422 MHz            1275 MHz         0.8 %
-ss_hot   46.82 dB  1103 MHz           1242 MHz            1018 MHz         7.8 %
-ss_cold  50.00 dB  1335 MHz           1475 MHz            1346 MHz         0.7 %
-ff_cold  51.71 dB  1451 MHz           1580 MHz            1551 MHz         6.7 %
-ff_hot   47.61 dB  1221 MHz           1354 MHz            1215 MHz         0.6 %
+tt       49.30 dB  1240 MHz           1421 MHz            1219 MHz         1.9 %
+ss_hot   46.85 dB  1061 MHz           1242 MHz            967 MHz          8.9 %
+ss_cold  49.87 dB  1290 MHz           1474 MHz            1281 MHz         0.8 %
+ff_cold  51.69 dB  1410 MHz           1579 MHz            1493 MHz         5.7 %
+ff_hot   47.70 dB  1179 MHz           1353 MHz            1166 MHz         1.3 %
 =======  ========  =================  ==================  ===============  ============
 
 The model's error is against the transistor bandwidth that the model bench measures on its
@@ -98,8 +100,8 @@ Data
 
 PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
 Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
-of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.44 and 49.92 % at every
-corner, and between 49.43 and 50.15 % over the twelve mismatch samples at tt.
+of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.45 and 49.93 % at every
+corner, and between 49.41 and 50.15 % over the twelve mismatch samples at tt.
 
 .. image:: duty.png
    :width: 500
@@ -112,7 +114,7 @@ offset, an asymmetry that the model's symmetric tanh stages do not have.
 
 After a loud input the loop holds almost none of its correction, because a limited output's
 average barely moves with offset. A step from 600 to 5 mVpp with 11.4 mV of input offset
-then leaves the output stuck until the filter has moved, 16.3 us at tt and 41.5 us at ss_hot
+then leaves the output stuck until the filter has moved, 16.4 us at tt and 42.3 us at ss_hot
 in the model (``doc/model_records.rst``). The receiver must allow for this after a loud burst.
 
 Model
@@ -131,8 +133,8 @@ The model was checked against the transistors on more than the bandwidth at tt:
 =====================  ===========  =====================  =============================
 Figure at tt           Model        Transistors            Transistor bench
 =====================  ===========  =====================  =============================
-Gain                   49.27 dB     49.29 dB               model bench, ac in place
--3 dB bandwidth        1275 MHz     1286 MHz               model bench, ac in place
+Gain                   49.28 dB     49.30 dB               model bench, ac in place
+-3 dB bandwidth        1219 MHz     1242 MHz               model bench, ac in place
 Limiting onset         3.32 mVpp    2.61 mVpp              onset
 Lower cutoff           85.0 kHz     75.8 kHz               loop
 =====================  ===========  =====================  =============================
@@ -143,10 +145,10 @@ cutoff is 6 to 24 % high because its loop has one pole, so the edge falls at the
 crossover, where the transistors' second loop pole (phase margin 77 to 87 degrees) puts it
 lower.
 
-The model's DDJ at PRBS15 and 5 mVpp is 10.5 to 29.7 ps, ff_cold the worst, and 0.4 ps or
+The model's DDJ at PRBS15 and 5 mVpp is 10.8 to 30.2 ps, ff_cold the worst, and 0.4 ps or
 less at 600 mVpp. It comes mostly from the loop's high-pass edge, because a PRBS15 period
 at 1.25 Gb/s carries energy down to 38 kHz. At 2.5 Gb/s, where the period is half as long,
-the DDJ at 5 mVpp falls to 5.7 to 13.5 ps.
+the DDJ at 5 mVpp falls to 6.1 to 14.0 ps.
 
 Noise
 -----
@@ -160,9 +162,9 @@ estimates from .noise, because ngspice's devices make no noise in a transient.
 =======  ==============  ===========================
 Corner   Input noise     Amplitude for 1e-12
 =======  ==============  ===========================
-tt       112 uV rms      1.58 mVpp
-ss_hot   128 uV rms      1.81 mVpp
-ff_cold  101 uV rms      1.42 mVpp
+tt       110 uV rms      1.56 mVpp
+ss_hot   126 uV rms      1.78 mVpp
+ff_cold  100 uV rms      1.40 mVpp
 =======  ==============  ===========================
 
 The figure relies on the kit's resistors making noise. A test (tests/test_noise_models.py)
@@ -171,23 +173,92 @@ within 10 %. The MOS devices give about two thirds of the noise at tt, S1's pair
 share, then the loop's preamp, S1's loads and S1's degeneration resistor (noise bench at
 tt, contributions integrated device by device, on the design before S1's pair was lengthened).
 
+Loss of signal
+--------------
+
+la_los watches outp and outn and holds los high while the input is lost. Two NMOS followers
+share a source node that follows the higher of the two outputs, so that it reads the output's
+amplitude whichever bit is sent, and 58 kohm of rhigh with 0.6 pF of cap_cmim average that node
+with a time constant near 100 ns. A third follower takes one of two taps of a reference string.
+Two fingers of the buffer's own tail, on nbuf, draw their current through rppd, the buffer's
+load material, so the taps sit above the output common mode by a fixed fraction of the limited
+swing over process and temperature. A PMOS-input comparator drives los through three inverters,
+and los selects the upper tap while the signal is lost, which gives the hysteresis.
+
+The output is never squelched from los. The detector reads the output, so a squelch driven by
+los would hide the very signal that must clear it, and the two together would either oscillate
+at a few megahertz or hold the output off. Squelch belongs downstream, in the clock and data
+recovery.
+
+.. image:: los.png
+   :width: 500
+
+los against the output amplitude at tt, from the los bench of the run named under Results.
+That bench drives la_buffer from S6 itself, with la_bias, the usual 100 ohm and 0.3 pF output
+load and 50 fF on los, and ramps the amplitude slowly up through the deassert level and down
+through the assert level. Each trip point is a fraction of the output amplitude at full drive
+(the limited swing). The input-referred levels are the input amplitudes at which the onset
+bench's swing reaches the same fractions of its swing at 600 mVpp.
+
+.. include:: los_levels_table.rst
+
+The assert level stays at 1.03 mVpp or more (ff_cold) and the deassert level at 2.98 mVpp or
+less (ss_hot), between the amplifier's noise (1.40 to 1.78 mVpp for a bit error ratio of
+1e-12) and the 5 mVpp from which data is specified. la_los draws 0.14 to 0.23 mA and loads each
+output with 11 to 14 fF.
+
+The whole amplifier runs the sequence that a receiver sees: no data with 11.4 mV of input
+offset (three times the raw offset's sigma) and seeded noise sized from the noise bench, then
+500 ns of 5 mVpp PRBS7, then no data again. The sequence starts from the closed-loop operating
+point, where the loop has already removed the offset, so it checks the noise and the loop's
+residual offset. At every corner los falls once while the data lasts and rises once after it,
+with no other edge, and its levels lie within 0.001 % of the rails.
+
+=======  ===========================  ===========================
+Corner   Deassert after data starts   Assert after data ends
+=======  ===========================  ===========================
+tt       130 ns                       73 ns
+ss_hot   166 ns                       89 ns
+ss_cold  220 ns                       86 ns
+ff_cold  100 ns                       59 ns
+ff_hot   85 ns                        59 ns
+=======  ===========================  ===========================
+
+With -11.4 mV of offset at tt los falls after 131 ns and rises after 70 ns.
+
+After a loud input the filter holds almost none of the correction, so when the input stops the
+chain settles on the rail that its offset picks. The full-wave detector reads that rail as
+signal, and los stays low until the loop has slewed the chain off it. With 11.4 mV of offset
+the model's record of 600 mVpp followed by silence gives 5.7 us (ff_cold) to 26.5 us (ss_hot)
+until the chain output leaves its rail (``doc/model_records.rst``). The detector then asserts
+within the 59 to 89 ns above, so los rises within 27 us of the end of a loud burst at every
+corner, against the 100 us that optical modules allow.
+
+The trip points are not yet held under mismatch. Eight fixed-seed samples of the los bench at
+tt, run with the former 162 kohm filter, moved them by 4.5 % (deassert) and 6.7 % (assert) one
+sigma, enough to put a part's assert under 0.55 of the limited swing. No row holds the detector
+under mismatch yet, and it stays on the pending list.
+
 Planted faults
 --------------
 
 Each fault is a patch that signoff applies to a copy of the project, and ``make signoff``
-requires that it turns a passing item into a failing one. All three were caught in the run
-named above.
+requires that it turns a passing item into a failing one. All four were caught in the run
+named under Results.
 
 The patches are in tests/faults/.
 
 =====================  ==============================================  ==================================
 Patch                  Slip                                            Caught by
 =====================  ==============================================  ==================================
-rs_in_rppd             la_bias's R_S drawn in rppd at the same 183     spec:gain, 44.41 dB at ff_cold and
-                       ohm at tt, so gm no longer tracks the rsil      45.43 dB at ss_cold
+rs_in_rppd             la_bias's R_S drawn in rppd at the same 183     spec:gain, 44.39 dB at ff_cold and
+                       ohm at tt, so gm no longer tracks the rsil      45.30 dB at ss_cold
                        loads
 filter_cap_tenth       la_lpf's capacitor at a tenth of its area, so   spec:model_f_low, 371 to 1952 kHz
                        the model's lower cutoff rises tenfold          over the five corners
+los_no_hysteresis      la_los's tap switches held, so the reference    spec:los_hysteresis, 0.15 to
+                       stays on the deassert tap and both trip points  0.22 dB over the five corners
+                       meet
 crossed_drain_straps   S1's drain straps crossed in la_core's layout   lvs of la_core
 =====================  ==============================================  ==================================
 
@@ -203,13 +274,13 @@ the figures in the middle column.
 Item          Published design                              telmar-limit
 ============  ============================================  ====================================================
 Process       0.5 um CMOS, 3.3 V                            SG13G2 sg13_lv devices, 1.08 to 1.32 V
-Bit rate      155 Mb/s, 137 MHz bandwidth in simulation     1.25 Gb/s, 1103 MHz or more extracted
+Bit rate      155 Mb/s, 137 MHz bandwidth in simulation     1.25 Gb/s, 1061 MHz or more extracted
 Gain          74 dB, down to 44 dB by an off-chip resistor  46.8 to 51.7 dB over the corners, fixed
-Bias          PTAT current, 10 dB of gain change over PVT   constant-gm beta multiplier with an rsil R_S, 4.9 dB
+Bias          PTAT current, 10 dB of gain change over PVT   constant-gm beta multiplier with an rsil R_S, 4.85 dB
 Offset loop   10 uF external capacitor, 3.68 kHz cutoff     6.85 Mohm and 20 pF on chip, 161 kHz or less
 Input         no 50 ohm termination                         100 ohm differential on chip
-Output        950 mVpp single-ended, AC-coupled 50 ohm      509 mVppd or more into 100 ohm and 0.3 pF a side
-Power         198 mW                                        26.2 mW at tt
+Output        950 mVpp single-ended, AC-coupled 50 ohm      501 mVppd or more into 100 ohm and 0.3 pF a side
+Power         198 mW                                        26.5 mW at tt
 ============  ============================================  ====================================================
 
 **Supply and followers.** The published design already leaves out source followers between

@@ -60,8 +60,8 @@ First review
      - serious
      - The eye bench searches for the filter's limiting-mode equilibrium (a bracketed secant
        on gp and gn set by .ic, one PRBS period a trial) and measures the run that settles.
-     - tests/test_benches.py: an offset of 12 mV added at the input moves duty_pct from
-       49.5 to 50.6 % at 50 mVpp, tt
+     - ``make bench-tests`` (outside CI): an offset of 12 mV added at the input moves
+       duty_pct from 49.5 to 50.6 % at 50 mVpp, tt
    * - R7
      - At the low end of the input common mode S1's tail leaves saturation, and no bench
        drove that level.
@@ -220,8 +220,8 @@ amplifier with la_core from its layout (the project's extraction, see the README
      - The operating point now carries the input's offset, each fixed-point step is bounded
        by half the chain's limited output and the search never leaves that range. An offset
        beyond the correction range reads as bit errors.
-     - tests/test_benches.py: 10 mV at 5 mVpp and ss_hot settles with no errors; 60 mV at
-       tt reads 63 errors
+     - ``make bench-tests`` (outside CI): 10 mV at 5 mVpp and ss_hot settles with no
+       errors; 60 mV at tt reads 63 errors
    * - S8
      - Shared bias references move every tail together under mismatch, and the swing at
        ss_cold could fall under 400 mVppd.
@@ -238,3 +238,109 @@ amplifier with la_core from its layout (the project's extraction, see the README
      - Every row holds at eight crossings with la_core extracted; the worst bandwidth there
        is 1071 MHz and the lowest gain 46.5 dB.
      - ``make corners`` (doc/corners.rst)
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model and the datasheet were reviewed after they landed. The review read
+the layout script, the extraction and the benches, and its figures were checked against the
+kit's parasitic tables and one resistance extraction of the drawing made outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Every connection of the drawing went through a single via, 9 ohm a cut, and the
+       sign-off extracts capacitance only. A resistance extraction moved the gain at ss_hot
+       from 46.81 to 46.21 dB and at ff_cold from 51.71 to 50.31 dB, spread the stage gains
+       from 6.8 to 8.7 dB at ff_cold and raised the termination by a fifth.
+     - serious
+     - Cut arrays at every resistor terminal and on every source, drain and tail path. The
+       wiring adds 0.17 to 0.25 ohm to the 48 ohm termination legs, 0.35 ohm to S1's 42 ohm
+       degeneration and 3.4 to 4.2 ohm to the 542 ohm loads, each under 1 %. The check of
+       ``layout/wiring.py`` reads the GDS and fails any terminal or strap below its rule; it
+       found 397 faults in the single-via drawing and none in the present one. A resistance
+       extraction of the present drawing with both ends fed gives 46.58 dB at ss_hot and
+       51.42 dB at ff_cold against 46.81 and 51.70 dB without resistance, with S2 to S6 at
+       7.73 to 7.81 dB at ff_cold. The remaining 0.24 and 0.28 dB come from vss rising by up
+       to 1.07 mV at the tail sources, which the tails' shared nbias turns into current; see
+       the failure notes.
+     - ``make wiring`` in CI (tests/test_wiring.py holds the check to a single-cut terminal,
+       a narrow strap and a missing or garbled GDS); resistance extraction in the README
+   * - T2
+     - Each stage's whole tail current, up to 1.40 mA at ff_cold, ran through one Via2, one
+       Via3 and 0.2 um of metal4, against 0.4 mA a cut and 0.6 mA a narrow line for the
+       kit's lifetime rule, and the vdd rail fed 9.5 mA through 1.6 um of metal2.
+     - serious
+     - Every cluster of cuts on a current path holds its net's branch current from the
+       currents bench at ff_cold, and every strap its width. The vdd and vss rails run the
+       length of the cell, are fed from both ends and carry half of the whole current in
+       every cross-section (4.36 and 5.01 mA).
+     - ``make wiring`` in CI, with the currents of ``benches/currents.sp`` at ff_cold
+   * - T3
+     - Twelve mismatch samples at ss_cold gave a mean swing of 492 mVppd and a sigma of
+       27.3, so the mean less three sigma of 410 mVppd was known only roughly.
+     - serious
+     - The buffer reference's M2 is sixteen times its M1, which puts 131 mV across its R_S at
+       ss_cold against 79 mV, and its tail amplifier's mirror is 16 by 4 um. Over 48 samples
+       of the bias bench at ss_cold the buffer's tail current then has a sigma of 3.3 %
+       against 5.4 % before. 46 of the 48 eyes at ss_cold give a lowest swing of 447 mVppd,
+       a mean of 492, a sigma of 18.4 and a mean less three sigma of 437 mVppd; the filter
+       search of the other two did not settle (doc/corners.rst).
+     - ``make mismatch`` (48 samples at ss_cold), doc/corners.rst
+
+Review of the loss-of-signal plan
+---------------------------------
+
+The detector and the plan's later steps were reviewed before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A squelch driven by los would hide the signal that must clear it: the output either
+       oscillates near 4 MHz or stays off.
+     - serious
+     - There is no squelch. The datasheet says that squelch belongs downstream.
+     - los_sequence row: exactly one fall and one rise, at every corner and with either
+       sign of offset at tt
+   * - L2
+     - A stepped whole-amplifier run at three corners, with the no-data and timing runs,
+       would take CI to about 184 CPU minutes.
+     - serious
+     - The trip points come from la_los alone, on a slow sweep through the real buffer;
+       the whole amplifier runs one 1.1 us sequence a corner. The eye bench's own tests
+       moved to ``make bench-tests``.
+     - CPU time of each bench in the closing note of each landing
+   * - L3
+     - Six amplitude steps cannot resolve a hysteresis of 2 to 6 dB, so a detector with
+       none would pass.
+     - serious
+     - The hysteresis row sits on la_los's own sweep, and the planted fault that holds the
+       reference on one tap reads 0.15 to 0.22 dB at the five corners.
+     - los_hysteresis row at every corner; the los_no_hysteresis fault
+   * - L4
+     - Half the limited swing is reached under 1 mVpp at ff_cold.
+     - moderate
+     - Trip points at 0.58 to 0.65 (assert) and 0.78 to 0.86 (deassert) of the limited
+       swing over the corners. Referred to the input they lie at 1.03 to 1.79 mVpp
+       (assert, ff_cold lowest) and 1.52 to 2.98 mVpp (deassert), tabled in the datasheet.
+     - ``doc/los_levels_table.rst`` from ``make results``
+   * - L5
+     - Per-finger netlists of every leaf would slow every transient three to five times.
+     - serious
+     - This applies to drawing the other leaves, which is not yet done; each leaf is to be
+       simulated from a merged-finger extraction as la_core is.
+     - not yet run; one eye at tt is to be timed before and after the leaves are drawn

@@ -664,3 +664,69 @@ Fix
    The rppd reference does not follow that. An assert of 0.58 or more, a deassert of 0.86 or
    less and 2.3 dB of hysteresis together leave about 0.1 dB at the extreme corners, and the
    bench gives 2.29 dB at ff_cold.
+
+Operating point of a dc sweep with la_los
+-----------------------------------------
+
+Symptom
+   Once la_los was part of telmar_limit, the model bench's dc sweep of the chain at ss_cold
+   stopped at its first point (0.4 V at the input) with "Transient op failed, timestep too
+   small", and the offset bench's operating point at tt converged only through ngspice's
+   transient fallback (``make signoff``). Without la_los the same decks converged.
+
+Cause
+   The sweep's first point puts a limited output on la_los, whose comparator and the
+   hysteresis loop through its tap switches hold a high loop gain. Gmin and source stepping
+   both walk through the window where the loop could hold either state, and neither finds
+   a way through it.
+
+Fix
+   Every deck sets rshunt = 1e12 (``[spice]`` of benches/benches.toml), 1 Tohm from each node
+   to ground, which is far below any conductance of the design and carries 1 pA at 1 V. The
+   model bench at ss_cold then converges, with a bandwidth error of 0.91 % (0.73 % before
+   la_los was added).
+
+The no-hysteresis fault read as an error
+----------------------------------------
+
+Symptom
+   With the planted fault that leaves the hysteresis out, the loss-of-signal bench at
+   ff_cold found three los edges on the falling ramp and stopped with an error, so the
+   hysteresis row gave no value there and the fault counted as not caught (``make signoff``).
+
+Cause
+   A comparator without hysteresis chatters as the detector's ripple crosses its trip point.
+   The measurement required exactly one edge on each ramp and failed on any more, which
+   turned a wrong detector into a missing figure.
+
+Fix
+   The measurement now takes the last fall on the way up as the deassert and the last rise on
+   the way down as the assert, where los settles, and counts every earlier edge. A row of its
+   own, los_chatter, holds that count to none at every corner. With the fault the hysteresis
+   reads near 0 dB at every corner, and the nominal detector has no extra edge.
+
+Swing spread at ss_cold with eightfold references
+-------------------------------------------------
+
+Symptom
+   Twelve fixed-seed samples of the 5 mVpp eye at ss_cold gave a mean swing of 492 mVppd and
+   a sigma of 27.3 mVppd, a mean less three sigma of 410 mVppd, and twelve samples bound the
+   sigma only to about 1.7 times itself (``make mismatch``).
+
+Cause
+   The buffer's tail current still follows its reference beta multiplier, whose current moves
+   by twice the offset between M1 and M2 over the voltage across R_S, 79 mV at ss_cold with
+   M2 four times M1. The replica loop's amplifier adds the offset of its 4 by 1 um NMOS
+   mirror.
+
+Fix
+   M2 is sixteen times M1, with R_S of 268 ohm, which puts 131 mV across R_S at ss_cold, and
+   the amplifier's mirror is 16 by 4 um. Over 48 samples of the bias bench at ss_cold the
+   buffer's tail current has a sigma of 3.3 % against 5.4 % before. The eye search needed up to
+   twelve trials for the nominal eye at ss_cold, so it may take twelve.
+
+   Of 48 samples of the eye at ss_cold, 46 give a lowest swing of 447 mVppd, a mean of 492, a
+   sigma of 18.4 and a mean less three sigma of 437 mVppd. In samples 34 and 43 the filter
+   search did not settle in twelve trials. In sample 34 two trials from the same filter voltage
+   (9.83 mV) read errors of +243 and -461 mV, so the bench meets a second state of the circuit
+   there. Which state is real is not yet known, and the two samples stay without a figure.

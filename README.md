@@ -6,41 +6,48 @@ differential pairs, biased by a constant-gm beta multiplier whose resistor is rs
 the loads, amplify the input to a limited swing. An on-chip offset loop senses the chain
 output through an rhigh and cap_cmim low-pass filter and corrects the input through a
 transconductor that sinks current from the input termination. A CML buffer drives
-100 ohm differential. The design adapts the architecture of *A 155 Mbps 0.5 um CMOS
+100 ohm differential, and a loss-of-signal detector on the buffer's outputs raises los while
+the input is lost. The design adapts the architecture of *A 155 Mbps 0.5 um CMOS
 Limiting Amplifier* (Chinese Journal of Semiconductors, vol. 28, no. 2, 2007).
 
 ```
               la_core
              +-----------------------------------------------------------+
  inp o---+---+-> S1 -> S2 -> S3 -> S4 -> S5 -> S6 --+-- sp, sn ----------+--> la_buffer --> outp, outn
-        50   |                                      |                    |
-        +ct  |   ^ correction current               v                    |
-        50   |   |                               la_lpf (rhigh, cmim)    |
- inn o---+---+-- la_loop_gm <------ gp, gn <--------+                    |
-             +-----------------------------------------------------------+
- la_bias (beta multiplier, start-up) --> nbias, nbuf --> every tail
+        50   |                                      |                    |                  |
+        +ct  |   ^ correction current               v                    |                  |
+        50   |   |                               la_lpf (rhigh, cmim)    |                  |
+ inn o---+---+-- la_loop_gm <------ gp, gn <--------+                    |                  |
+             +-----------------------------------------------------------+                  |
+ la_bias (beta multiplier, start-up) --> nbias, nbuf --> every tail                       la_los --> los
 ```
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its limit, worst
-figure, corner and source, the model against the transistors, the noise estimate, the plots
-and what changed from the published design. The figures below come from the same `make
-signoff` run, in which la_core is simulated from its extracted layout and la_bias, la_lpf and
-la_buffer are schematics; the worst is over the five corners of the locked limits.
+figure, corner and source, the model against the transistors, the noise estimate, the
+loss-of-signal levels, the plots and what changed from the published design. The figures below
+come from the same `make signoff` run, in which la_core is simulated from its extracted layout
+and la_bias, la_lpf, la_buffer and la_los are schematics; the worst is over the five corners of
+the locked limits.
 
 | Figure | Limit | tt | Worst, where |
 |---|---|---|---|
-| Gain, pins to pins at 100 MHz | 46 to 52 dB | 49.29 dB | 46.82 dB ss_hot, 51.71 dB ff_cold |
-| -3 dB bandwidth | 900 MHz or more | 1284 MHz | 1103 MHz, ss_hot |
-| Limiting onset | 4 mVpp or less | 2.61 mVpp | 3.68 mVpp, ff_hot |
+| Gain, pins to pins at 100 MHz | 46 to 52 dB | 49.30 dB | 46.85 dB ss_hot, 51.69 dB ff_cold |
+| -3 dB bandwidth | 900 MHz or more | 1240 MHz | 1061 MHz, ss_hot |
+| Limiting onset | 4 mVpp or less | 2.61 mVpp | 3.69 mVpp, ff_hot |
 | Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 |
-| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.43 to 50.15 % | 49.44 %, ff_cold at 50 mVpp |
-| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 584 mVppd | 509 mVppd, ss_cold |
-| Power | 32 mW or less | 26.2 mW | |
-| Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 75.8 kHz, 83.3 deg | 161 kHz and 76.6 deg, ff_cold |
-| Model against transistors, -3 dB bandwidth | 15 % or less | 0.8 % | 7.8 %, ss_hot |
-| Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.58 mVpp | 1.81 mVpp, ss_hot |
+| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.41 to 50.15 % | 49.41 %, tt mismatch sample at 5 mVpp |
+| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 585 mVppd | 501 mVppd, ss_cold |
+| Power | 32 mW or less | 26.5 mW | |
+| Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 75.7 kHz, 83.3 deg | 161 kHz and 76.6 deg, ff_cold |
+| Model against transistors, -3 dB bandwidth | 15 % or less | 1.9 % | 8.9 %, ss_hot |
+| Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.56 mVpp | 1.78 mVpp, ss_hot |
+| los assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.580, ff_hot |
+| los deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.857, ss_cold |
+| los hysteresis | 2 to 6 dB | 2.51 dB | 2.28 dB, ff_cold |
+| los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
+| la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
 ## Loss-of-signal detector
 
@@ -74,19 +81,31 @@ amplitude at full drive. A run takes about 85 s of CPU.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.622 | 0.653 | 0.600 | 0.582 |
-| Deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.858 | 0.854 | 0.781 | 0.789 |
-| Hysteresis | 2 to 6 dB | 2.50 | 2.79 | 2.33 | 2.29 | 2.64 |
-| Supply current | 0.4 mA or less | 0.181 | 0.171 | 0.144 | 0.193 | 0.226 |
-| Load on outp and outn | 15 fF or less | 12.5 | 12.1 | 11.0 | 13.4 | 14.1 |
+| Assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.622 | 0.650 | 0.601 | 0.580 |
+| Deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.855 | 0.857 | 0.781 | 0.789 |
+| Hysteresis | 2 to 6 dB | 2.51 | 2.77 | 2.41 | 2.28 | 2.68 |
+| Assert, referred to the input (mVpp) | | 1.38 | 1.79 | 1.15 | 1.03 | 1.77 |
+| Deassert, referred to the input (mVpp) | | 2.14 | 2.98 | 1.82 | 1.52 | 2.79 |
+| Supply current (mA) | 0.4 or less | 0.182 | 0.172 | 0.142 | 0.193 | 0.228 |
+| Load on outp and outn (fF) | 15 or less | 12.5 | 12.1 | 11.0 | 13.4 | 14.1 |
+| los falls after 5 mVpp starts (ns) | | 130 | 166 | 220 | 100 | 85 |
+| los rises after it ends (ns) | | 73 | 89 | 86 | 59 | 59 |
+
+The figures come from the `make signoff` run that the datasheet names. The input-referred
+levels are the inputs at which the onset bench's swing reaches each fraction of its swing at
+600 mVpp. The last two rows come from the whole amplifier's sequence (`los_sequence`): no data
+with 11.4 mV of input offset and seeded noise, 500 ns of 5 mVpp PRBS7, then no data, in which
+los falls once and rises once at every corner, and with -11.4 mV at tt.
 
 The ramps move the output by about 0.5 dB/us. With the taps held by the planted fault
-`tests/faults/los_no_hysteresis.patch`, the hysteresis reads 0.20 dB at tt, so each trip point
-lags its ramp by about 0.1 dB and the hysteresis above reads high by as much as twice that.
+`tests/faults/los_no_hysteresis.patch`, the hysteresis reads 0.15 to 0.22 dB over the corners,
+so each trip point lags its ramp by about 0.1 dB and the hysteresis above reads high by as much
+as twice that.
+
 Under mismatch, with the former 162 kohm filter, the trip points move together, by 4.5 %
 (deassert) and 6.7 % (assert) one sigma in eight samples at tt, while the hysteresis stays
-within 2.4 to 3.0 dB. Two of the eight samples put the assert below 0.55, and no row holds the
-detector under mismatch yet. By the area scaling of threshold mismatch, most of the spread comes
+within 2.4 to 3.0 dB. Two of the eight samples put the assert below 0.55. No row holds the
+detector under mismatch yet, and `signoff/pending` lists it. By the area scaling of threshold mismatch, most of the spread comes
 from the followers, whose size the 15 fF load budget caps, and from the tail copy.
 
 ## Layout
@@ -217,10 +236,12 @@ make test
 | `make extract` | extracts it and merges each device's fingers |
 | `make picture` | redraws `doc/la_core_layout.png` from the GDS |
 | `make corners` | runs the crossed corners and rewrites `doc/corners_table.rst` |
-| `make mismatch` | runs twelve mismatch samples of the 5 mVpp eye at ss_hot and ss_cold |
+| `make wiring` | checks la_core's cuts and straps against the kit's current-density rule and its resistors (part of `make test`) |
+| `make bench-tests` | runs the eye bench's own tests, four whole-amplifier eyes that repeat what the sign-off runs, outside CI |
+| `make mismatch` | runs 48 mismatch samples of the 5 mVpp eye at ss_cold and twelve at ss_hot |
 | `make model` | compiles the Verilog-A model into `build/model/telmar_limit.osdi` |
 | `make model-records` | runs the model's duty sweep, recovery step and PRBS15 eyes at every corner and rewrites `doc/model_records.rst` |
-| `make results` | rewrites the datasheet's results table from the last `make signoff` |
+| `make results` | rewrites the datasheet's results table and loss-of-signal levels from the last `make signoff` |
 | `make plots` | redraws the datasheet's plots from the last `make signoff` and `make model-records` |
 
 ## Ports
@@ -231,6 +252,7 @@ make test
 | vss | ground | substrate and return |
 | inp, inn | input | DC-coupled data, 5 to 600 mVppd at the pins, common mode vdd - 0.20 V to vdd - 0.10 V, 100 ohm differential termination with a decoupled centre tap |
 | outp, outn | output | CML with rppd loads to vdd, 400 mVppd or more into 100 ohm differential and 0.3 pF a side |
+| los | output | CMOS, high while the input is lost, into 50 fF |
 
 ## Files
 
@@ -241,7 +263,7 @@ make test
 | `measure/` | raw-file reader and the eye, onset, loop, response and loss-of-signal measurements |
 | `model/` | the Verilog-A model, the configuration of its records and the generator of their table |
 | `tests/` | tests of the measurements on known waveforms, and of the benches |
-| `layout/` | la_core's layout script, its picture and the finger merge of its extraction |
+| `layout/` | la_core's layout script, the finger merge of its extraction, the wiring check and the configuration of its currents bench |
 | `corners/` | configurations of the crossed corners and the generator of their table |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | recorded attempts at the gain_highest and raw_offset rows |
