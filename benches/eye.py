@@ -21,6 +21,10 @@ EDGE_UI = 0.3
 TOLERANCE_V = 0.1e-3
 # the nominal eye at ss_cold and 5 mVpp creeps up on its root and settles at the tenth trial
 MOST_TRIALS = 12
+# the transient operating point under the filter's .ic can lose its pivot in the filter legs,
+# at 0.1 at one crossing and at 0.3 at another, so a trial whose operating point fails runs
+# once more at the next threshold; a run that converges gives the same figures at either
+PIVOTS = (0.1, 0.3)
 
 TEMPLATE = """* {title}
 .include {header}
@@ -40,8 +44,7 @@ clp outp 0 0.3p
 cln outn 0 0.3p
 clos los 0 50f
 {initial}
-* the filter legs' inner nodes can lose their pivot in the operating point under an .ic
-.options method=gear reltol=1e-4 pivrel=0.1
+.options method=gear reltol=1e-4 pivrel={pivot}
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)
 
 .control
@@ -60,11 +63,11 @@ def environment():
     )
 
 
-def simulate(setup, name, positive, negative, analysis, initial=""):
+def simulate(setup, name, positive, negative, analysis, initial="", pivot=PIVOTS[0]):
     return run(setup["folder"], name, TEMPLATE.format(
         title=name, header=setup["header"], netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"],
         common=setup["vdd"] - 0.2, positive=positive, negative=negative, initial=initial,
-        analysis=analysis))
+        analysis=analysis, pivot=pivot))
 
 
 def operating_point(setup):
@@ -104,7 +107,15 @@ def trial(setup, index, bits, unit_interval, emf, vg, common):
         "set filetype=binary",
         f"write {raw.name} v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)",
     ])
-    simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial)
+    for attempt, pivot in enumerate(PIVOTS):
+        try:
+            simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial, pivot)
+            break
+        except BenchError as error:
+            if "operating point" not in str(error) or attempt == len(PIVOTS) - 1:
+                raise
+            print(f"trial {index}: the operating point failed at pivrel {pivot}, run again at "
+                  f"{PIVOTS[attempt + 1]}", flush=True)
     return rawfile.read(raw)[-1]
 
 

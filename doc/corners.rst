@@ -26,12 +26,12 @@ devices, so it runs on the schematic; an operating point needs no parasitics.
 Every row holds at every crossing. The slow-MOS crossings with low-resistance passives are
 the hardest on headroom: the beta multiplier raises every tail there, the stage common mode
 falls while V_GS rises, and S2's tail sits 7 mV inside triode at -20 C. The stage current
-then falls 12 % below the reference, yet the gain there is 49.5 dB and the chain passes
+then falls 12 % below the reference, yet the gain there is 49.4 dB and the chain passes
 data at 5 and 600 mVpp. A replica bias that held the current exactly latched the
 chain at that crossing, so the tails were widened instead (see the failure notes). The
-lowest bandwidth of all is at a crossing, 1071 MHz with fast MOS and high-resistance
-passives at 1.08 V and 85 C, against 1103 MHz at ss_hot. The lowest gain is 46.5 dB, with
-fast MOS and low-resistance passives at 1.08 V and 85 C, 0.5 dB above the gain row.
+lowest bandwidth of all is at a crossing, 1032 MHz with fast MOS and high-resistance
+passives at 1.08 V and 85 C, against 1061 MHz at ss_hot. The lowest gain is 46.5 dB, with
+slow MOS and low-resistance passives at 1.08 V and 85 C, 0.5 dB above the gain row.
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd

@@ -730,3 +730,26 @@ Fix
    search did not settle in twelve trials. In sample 34 two trials from the same filter voltage
    (9.83 mV) read errors of +243 and -461 mV, so the bench meets a second state of the circuit
    there. Which state is real is not yet known, and the two samples stay without a figure.
+
+Operating point of a crossed corner's eye with la_los
+-----------------------------------------------------
+
+Symptom
+   With la_los on the outputs, the eye at ss MOS, wcs passives, 1.32 V, -20 C and 600 mVpp
+   stopped in its first trial with "Transient op failed, timestep too small" after gmin and
+   source stepping (``make corners``). The same crossing at 5 mVpp and every locked corner
+   passed.
+
+Cause
+   The transient operating point under the filter's .ic lost its pivot in the filter legs
+   again, as it had at 5 mVpp before the eye decks set pivrel = 0.1. The trial's operating
+   point alone, with the same deck, converged with pivrel at 0.01 or 0.3 and failed at 0.1,
+   with more gmin or source steps, and with more iterations.
+
+Fix
+   With pivrel = 0.3 in every eye deck the crossing passed data at 5 and 600 mVpp, and the
+   nominal eyes at tt and ss_cold gave the same duty, swing, height, DDJ and filter voltage to
+   five digits as with 0.1. The crossing at ff MOS, wcs passives, 1.32 V and -20 C then failed
+   its fifth trial at 5 mVpp in the same way, where 0.1 had passed. A trial whose operating
+   point fails therefore runs once more at the other threshold (0.1 first, then 0.3), and the
+   bench prints that it did. Every crossing then passes.
