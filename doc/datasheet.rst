@@ -194,9 +194,11 @@ recovery.
    :width: 500
 
 los against the output amplitude at tt, from the los bench of the run named under Results.
-That bench drives la_buffer from S6 itself, with la_bias, the usual 100 ohm and 0.3 pF output
-load and 50 fF on los, and ramps the amplitude slowly up through the deassert level and down
-through the assert level. Each trip point is a fraction of the output amplitude at full drive
+That bench drives la_buffer from S6 itself, with the usual 100 ohm and 0.3 pF output load and
+50 fF on los, and ramps the amplitude slowly up through the deassert level and down through the
+assert level. la_bias sets nbias and nbuf in the bench's operating point, and the sweep then
+holds them at those values with sources, which the specification does not allow between the
+blocks. That hold stays on the pending list until la_bias runs live through the sweep. Each trip point is a fraction of the output amplitude at full drive
 (the limited swing). The input-referred levels are the input amplitudes at which the onset
 bench's swing reaches the same fractions of its swing at 600 mVpp.
 

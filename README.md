@@ -69,7 +69,7 @@ reads the output.
 | nbuf | input | la_bias's buffer tail bias |
 | los | output | CMOS, high while the signal is lost |
 
-The `los` bench drives la_buffer, biased by la_bias, from S6 itself (la_stage with four units,
+The `los` bench drives la_buffer from S6 itself (la_stage with four units,
 fed PRBS7 at 1.25 Gb/s at S5's output common mode), so the buffer sees S6's edges and limited
 swing at each corner. The buffer drives the usual 100 ohm and 0.3 pF a side, with la_los on the
 outputs and 50 fF on los. After 0.4 us with no data, 44 mV of static offset and 32 mV rms of
@@ -77,7 +77,10 @@ noise at the output at tt, injected as current into S6's loads, the amplitude ri
 through the deassert level to full drive and falls slowly through the assert level. A DC sweep
 of the same circuit places the slow parts, and the post script measures the output's
 peak-to-peak over 127-bit windows and the amplitude at each los edge. The limited swing is the
-amplitude at full drive. A run takes about 85 s of CPU.
+amplitude at full drive. A run takes about 85 s of CPU. la_bias sets nbias and nbuf only in the
+operating point, and sources hold them at those values through the sweep, which saves about two
+thirds of the run. The specification allows no ideal source between the blocks, so
+`signoff/pending` lists the hold until la_bias runs live through the sweep.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
