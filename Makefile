@@ -35,7 +35,8 @@ signoff: extract model
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# crossings of process, supply, temperature and passives, with the extracted core, outside CI.
+# crossings of process, supply, temperature and passives, with the extracted core, outside CI,
+# and the onset at every crossing of supply and temperature (about 40 minutes at JOBS=8).
 # the tails bench names schematic devices, and an operating point needs no parasitics.
 # a missed row is recorded in the table rather than stopping the run
 corners: setup extract
@@ -44,6 +45,7 @@ corners: setup extract
 	-signoff sim corners/crossed.toml tails --schematic -j $(JOBS) --out build/corners/tails > build/corners/tails.txt 2>&1
 	-signoff sim corners/crossed.toml bias startup ac loop -j $(JOBS) --out build/corners/blocks > build/corners/blocks.txt 2>&1
 	-signoff sim corners/crossed.toml eye -j $(JOBS) --out build/corners/eye > build/corners/eye.txt 2>&1
+	-signoff sim corners/onset.toml onset -j $(JOBS) --out build/corners/onset > build/corners/onset.txt 2>&1
 	$(MAKE) corners-table
 
 # fixed-seed mismatch samples of the 5 mVpp eye at the slow corners, outside CI: 48 at
@@ -58,6 +60,7 @@ mismatch: setup extract
 
 corners-table:
 	$(PYTHON) corners/table.py build/corners/locked.txt build/corners/tails.txt build/corners/blocks.txt build/corners/eye.txt \
+		build/corners/onset.txt \
 		$(wildcard build/mismatch/eye build/mismatch/hot)
 
 pattern:

@@ -2,9 +2,10 @@ telmar_limit limiting onset, PRBS7 stepping up from 1 to 600 mVpp in one run
 .include circuits/telmar_limit.spice
 .include benches/onset_pattern.inc
 .param scale=1
+.param cm_below=0.2
 
 * driver, 50 ohm a side; scale makes the pins see the stated amplitude at every corner
-vcm cm 0 {vdd-0.2}
+vcm cm 0 {vdd-cm_below}
 edp dp cm pattern 0 {scale}
 edn dn cm pattern 0 {-scale}
 rsp dp inp 50

@@ -7,6 +7,12 @@ xbcore vdd vss bpg bn1 bd2 la_bias_buffer_core
 xbamp vdd vss bd2 bn1 bpg nbias la_bias_amp
 xreplica vdd vss bn1 nbuf replica la_bias_replica
 xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
+
+* the pairs' output conductance costs the chain more gain at 85 c than at -20 c, and the
+* rsil reference falls by 27 % over that range while the rppd one rises by 17 %. a share of
+* the rppd current in the tail reference holds the gain, which the onset needs at the hot,
+* low-supply crossings.
+xmix nbias bpg vdd vdd sg13_lv_pmos w=10.3u l=1u ng=1 ; 18 ua of the tail finger's 60 ua at tt
 .ends la_bias
 
 .subckt la_bias_core vdd vss nbias pg n1 d2
@@ -20,7 +26,7 @@ xrs source vss vss rsil w=1u l=25.3u ; 183 ohm, 0.47 ma in m1 at tt, at the widt
 * pmos mirror
 xm3 n1 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; 0.59 V source-gate at ss, -20 c
 xm4 d2 pg vdd vdd sg13_lv_pmos w=320u l=1u ng=64 ; equal to m3
-xm5 nbias pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; an eighth of m3, one tail finger's 59 ua at tt
+xm5 nbias pg vdd vdd sg13_lv_pmos w=28.7u l=1u ng=8 ; 0.72 of an eighth of m3, 42 ua of the tail finger's 60 ua at tt
 
 * tail reference
 xref nbias nbias vss vss sg13_lv_nmos w=20u l=1u ng=1 ; one tail finger

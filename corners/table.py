@@ -20,6 +20,13 @@ CROSSINGS = [
     ("ff_wcs_high_cold", "ff, wcs, 1.32 V, -20 C"),
     ("ff_wcs_high_hot", "ff, wcs, 1.32 V, 85 C"),
 ]
+ONSET = [
+    (f"{process}_{supply}_{end}", f"{label}, {volts} V, {celsius} C")
+    for process, label in (("tt", "tt"), ("ss_wcs", "ss, wcs"), ("ss_bcs", "ss, bcs"), ("ff_bcs", "ff, bcs"),
+                           ("ff_wcs", "ff, wcs"))
+    for supply, volts in (("low", "1.08"), ("high", "1.32"))
+    for end, celsius in (("cold", "-20"), ("hot", "85"))
+]
 LOCKED = [
     ("tt", "tt, 1.2 V, 27 C"),
     ("ss_hot", "ss, wcs, 1.08 V, 85 C"),
@@ -106,6 +113,14 @@ def crossing_rows(runs):
     return rows
 
 
+def onset_rows(runs):
+    ends = [f"cm_below={below}" for below in (0.1, 0.2)]
+    return [[label,
+             figures(runs, "onset", corner, "onset_mvpp", "{:.2f}", ends),
+             figures(runs, "onset", corner, "reference_swing_mvppd", "{:.0f}", ends)]
+            for corner, label in ONSET]
+
+
 def tail_rows(runs, corners):
     rows = []
     for corner, label in corners:
@@ -173,6 +188,11 @@ def main(paths):
                "Bias supply (%)", "Errors 5/600", "Duty 5/600 (%)", "Swing 5/600 (mVppd)"],
               [["Limit", ">= 46", ">= 900", "<= 300", ">= 60", "<= 10", "<= 1", "0", "45 to 55", ">= 400"],
                *crossing_rows(runs)]),
+        "Limiting onset at the crossings",
+        "-------------------------------",
+        "",
+        table(["Crossing", "Onset 0.1/0.2 V below vdd (mVpp)", "Limited swing 0.1/0.2 (mVppd)"],
+              [["Limit", "<= 4", ""], *onset_rows(runs)]),
         "Tail nodes",
         "----------",
         "",

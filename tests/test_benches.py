@@ -18,7 +18,11 @@ DRIVEN = ["ac.sp", "onset.sp", "loop.sp", "noise.sp"]
 @pytest.mark.parametrize("deck", DRIVEN)
 def test_deck_drives_the_low_end_of_the_input_common_mode(deck):
     text = (BENCHES / deck).read_text()
-    assert re.search(r"^vcm\s+cm\s+0\s+\{vdd-0\.2\}\s*$", text, re.M), f"{deck} has no driver at vdd - 0.20 V"
+    fixed = re.search(r"^vcm\s+cm\s+0\s+\{vdd-0\.2\}\s*$", text, re.M)
+    # the onset bench takes the common mode as a parameter, 0.2 V below vdd unless a row moves it
+    parameter = (re.search(r"^vcm\s+cm\s+0\s+\{vdd-cm_below\}\s*$", text, re.M)
+                 and re.search(r"^\.param\s+cm_below=0\.2\s*$", text, re.M))
+    assert fixed or parameter, f"{deck} has no driver at vdd - 0.20 V"
     sources = re.findall(r"^r\w*\s+\S+\s+(inp|inn)\s+50(?:\s+noisy=0)?\s*$", text, re.M)
     assert sorted(sources) == ["inn", "inp"], f"{deck} does not drive both pins through 50 ohm"
 
