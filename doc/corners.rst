@@ -5,11 +5,13 @@ The locked corners pair slow MOS with high-resistance passives and fast MOS with
 low-resistance ones, at the supply and temperature that make each worst for speed. The
 specification's ranges allow other crossings too. Each block's shortest benches were run once
 at eight of them, with la_core from its extraction as in every sign-off deck, and the tail
-nodes of the chain and the buffer were read at every locked corner and crossing.
+nodes of the chain and the buffer were read at every locked corner and crossing. The
+limiting onset was run at all twenty crossings of the supply and temperature ends with tt,
+ss and ff MOS and their passives, at both ends of the input common mode.
 
 .. code-block:: none
 
-   make corners      # crossings, about 40 CPU minutes
+   make corners      # crossings and onsets, about 45 minutes at JOBS=8
    make mismatch     # 48 fixed-seed samples of the 5 mVpp eye at ss_cold and twelve at ss_hot
 
 Both targets rewrite ``doc/corners_table.rst`` with ``corners/table.py``. The crossings are the
@@ -19,19 +21,25 @@ startup, la_core with la_lpf's ac and loop, and the whole amplifier's eye at 5 a
 which also covers la_buffer. The tails bench reads each tail node at the closed-loop
 operating point, the least margin of a stage tail's drain-source voltage over its saturation
 voltage, and a stage tail's current against sixteen reference fingers. It names schematic
-devices, so it runs on the schematic; an operating point needs no parasitics.
+devices, so it runs on the schematic; an operating point needs no parasitics. The onset
+crossings are the corners of ``corners/onset.toml``.
 
 .. include:: corners_table.rst
 
-Every row holds at every crossing. The slow-MOS crossings with low-resistance passives are
-the hardest on headroom: the beta multiplier raises every tail there, the stage common mode
-falls while V_GS rises, and S2's tail sits 7 mV inside triode at -20 C. The stage current
-then falls 12 % below the reference, yet the gain there is 49.4 dB and the chain passes
-data at 5 and 600 mVpp. A replica bias that held the current exactly latched the
-chain at that crossing, so the tails were widened instead (see the failure notes). The
-lowest bandwidth of all is at a crossing, 1032 MHz with fast MOS and high-resistance
-passives at 1.08 V and 85 C, against 1061 MHz at ss_hot. The lowest gain is 46.5 dB, with
-slow MOS and low-resistance passives at 1.08 V and 85 C, 0.5 dB above the gain row.
+Every row of the first table holds at each of its crossings, and the limiting onset holds at
+all twenty crossings at both ends of the common mode, at 3.66 mVpp or less. The onset is
+highest at 1.08 V and 85 C with low-resistance passives, where the limited swing is largest,
+and the source 0.1 V below vdd adds up to 10 %. The slow-MOS crossings with low-resistance
+passives are the hardest on headroom: the beta multiplier raises every tail there, the
+stage common mode falls while V_GS rises, and at 1.08 V and 85 C S2's tail sits 22 mV inside
+triode and the other stage tails within 6 mV of it. The stage current there is 8 % below the
+reference, yet the gain is 48.5 dB and the chain passes data at 5 and 600 mVpp. A replica
+bias that held the current exactly latched the chain at the cold crossing, so the tails were
+widened instead (see the failure notes). The lowest bandwidth of all is at a crossing,
+1058 MHz with fast MOS and high-resistance passives at 1.08 V and 85 C, against 1088 MHz at
+ss_hot. Over these crossings and the locked corners the gain runs from 48.1 dB (slow MOS,
+low-resistance passives, 1.08 V, -20 C) to 51.9 dB (fast MOS, high-resistance passives,
+1.32 V, -20 C), a spread of 3.8 dB.
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd

@@ -4,9 +4,10 @@ telmar-limit datasheet
 telmar-limit is a limiting amplifier hard macro for 1.25 Gb/s NRZ data in the receive path of
 an access-network optical transceiver, on IHP SG13G2 at 1.2 V. It takes 5 to 600 mVpp from a
 transimpedance amplifier and drives a CML output of at least 400 mVppd into 100 ohm
-differential. Six rsil-loaded NMOS pairs give about 49 dB of gain and 1.06 GHz or more of
+differential. Six rsil-loaded NMOS pairs give about 50 dB of gain and 1.09 GHz or more of
 bandwidth, an on-chip offset loop removes the input offset with no external capacitor, and a
-constant-gm bias whose resistor is rsil like the loads holds the gain over process and
+constant-gm bias whose resistor is rsil like the loads, with a share of an rppd reference's
+current against the pairs' loss of r_o when hot, holds the gain over process and
 temperature. A loss-of-signal detector on the output raises los while the input is lost.
 
 .. image:: la_core_layout.png
@@ -54,7 +55,7 @@ Results
 
 Every figure below comes from ``make signoff`` (``signoff run`` on signoff/la_core.toml and
 signoff/telmar_limit.toml) at the commit named in the table, which ended in SIGNOFF PASS for
-both, with the raw offset's stretch row and the detector's trip points under mismatch on the
+both, with the detector's trip points under mismatch and the held bias of its bench on the
 pending list. "extracted core" means la_core from its extracted layout, with la_bias, la_lpf,
 la_buffer and la_los as schematics and estimated wire loads between them. "model" means the
 Verilog-A model with its parameters measured in the same run. The locked rows of the
@@ -64,8 +65,15 @@ rewrites it.
 
 .. include:: results_table.rst
 
-The limits not in the table are the specification's gain spread, 4.85 dB against 6 dB, and
-the power row's 26.5 mW at tt, which the table gives as its worst.
+The limits not in the table are the specification's gain spread and the power row. The gain
+spread is 1.24 dB over the five locked corners and 3.8 dB over them with the crossings of
+``doc/corners.rst`` (48.1 to 51.9 dB), against 6 dB. The power is 26.7 mW at tt, which the
+table gives as its worst.
+
+The raw offset's stretch row reads 1.20 mV over its twelve samples, where the sign-off at
+0baf797 read 2.53 mV. Each sample's draws depend on every device in the netlists, so the
+device added to la_bias gave every sample new ones. Over 100 samples of the offset bench at
+tt this design reads 1.82 mV and the design at 0baf797 1.72 mV.
 
 Gain and bandwidth
 ------------------
@@ -82,11 +90,11 @@ same run, and the schematic column from ``signoff sim signoff/telmar_limit.toml 
 Corner   Gain      Bandwidth,         Bandwidth,          Bandwidth,       Model error
                    extracted core     la_core schematic   model
 =======  ========  =================  ==================  ===============  ============
-tt       49.30 dB  1240 MHz           1421 MHz            1219 MHz         1.9 %
-ss_hot   46.85 dB  1061 MHz           1242 MHz            967 MHz          8.9 %
-ss_cold  49.87 dB  1290 MHz           1474 MHz            1281 MHz         0.8 %
-ff_cold  51.69 dB  1410 MHz           1579 MHz            1493 MHz         5.7 %
-ff_hot   47.70 dB  1179 MHz           1353 MHz            1166 MHz         1.3 %
+tt       50.14 dB  1246 MHz           1426 MHz            1229 MHz         1.6 %
+ss_hot   49.99 dB  1088 MHz           1270 MHz            1005 MHz         7.8 %
+ss_cold  49.36 dB  1285 MHz           1469 MHz            1273 MHz         1.1 %
+ff_cold  50.60 dB  1404 MHz           1575 MHz            1482 MHz         5.4 %
+ff_hot   49.86 dB  1192 MHz           1364 MHz            1184 MHz         0.9 %
 =======  ========  =================  ==================  ===============  ============
 
 The model's error is against the transistor bandwidth that the model bench measures on its
@@ -100,8 +108,8 @@ Data
 
 PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
 Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
-of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.45 and 49.93 % at every
-corner, and between 49.41 and 50.15 % over the twelve mismatch samples at tt.
+of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.46 and 49.92 % at every
+corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt.
 
 .. image:: duty.png
    :width: 500
@@ -109,12 +117,12 @@ corner, and between 49.41 and 50.15 % over the twelve mismatch samples at tt.
 Duty cycle against input amplitude, from 2 to 1200 mVpp. The lines are the model at each
 corner (``make model-records``), solid with no input offset and dashed with 11.4 mV, three
 times the raw offset's sigma. The dots are the transistors' eyes at 5, 50 and 600 mVpp from
-the sign-off run, which carry no offset. The transistors sit 0.1 to 0.6 % below 50 % with no
+the sign-off run, which carry no offset. The transistors sit 0.1 to 0.5 % below 50 % with no
 offset, an asymmetry that the model's symmetric tanh stages do not have.
 
 After a loud input the loop holds almost none of its correction, because a limited output's
 average barely moves with offset. A step from 600 to 5 mVpp with 11.4 mV of input offset
-then leaves the output stuck until the filter has moved, 16.4 us at tt and 42.3 us at ss_hot
+then leaves the output stuck until the filter has moved, 15.1 us at tt and 30.4 us at ss_cold
 in the model (``doc/model_records.rst``). The receiver must allow for this after a loud burst.
 
 Model
@@ -133,22 +141,22 @@ The model was checked against the transistors on more than the bandwidth at tt:
 =====================  ===========  =====================  =============================
 Figure at tt           Model        Transistors            Transistor bench
 =====================  ===========  =====================  =============================
-Gain                   49.28 dB     49.30 dB               model bench, ac in place
--3 dB bandwidth        1219 MHz     1242 MHz               model bench, ac in place
-Limiting onset         3.32 mVpp    2.61 mVpp              onset
-Lower cutoff           85.0 kHz     75.8 kHz               loop
+Gain                   50.12 dB     50.14 dB               model bench, ac in place
+-3 dB bandwidth        1229 MHz     1248 MHz               model bench, ac in place
+Limiting onset         3.00 mVpp    2.36 mVpp              onset
+Lower cutoff           96.8 kHz     85.1 kHz               loop
 =====================  ===========  =====================  =============================
 
-The model's onset is 23 to 31 % high at every corner, because a tanh stage limits more
+The model's onset is 23 to 32 % high at every corner, because a tanh stage limits more
 softly than a differential pair, which reaches its full swing at a finite input. Its lower
-cutoff is 6 to 24 % high because its loop has one pole, so the edge falls at the loop's
-crossover, where the transistors' second loop pole (phase margin 77 to 87 degrees) puts it
+cutoff is 10 to 20 % high because its loop has one pole, so the edge falls at the loop's
+crossover, where the transistors' second loop pole (phase margin 79 to 85 degrees) puts it
 lower.
 
-The model's DDJ at PRBS15 and 5 mVpp is 10.8 to 30.2 ps, ff_cold the worst, and 0.4 ps or
+The model's DDJ at PRBS15 and 5 mVpp is 11.4 to 29.5 ps, ff_hot the worst, and 0.4 ps or
 less at 600 mVpp. It comes mostly from the loop's high-pass edge, because a PRBS15 period
 at 1.25 Gb/s carries energy down to 38 kHz. At 2.5 Gb/s, where the period is half as long,
-the DDJ at 5 mVpp falls to 6.1 to 14.0 ps.
+the DDJ at 5 mVpp falls to 6.0 to 16.3 ps.
 
 Noise
 -----
@@ -162,9 +170,9 @@ estimates from .noise, because ngspice's devices make no noise in a transient.
 =======  ==============  ===========================
 Corner   Input noise     Amplitude for 1e-12
 =======  ==============  ===========================
-tt       110 uV rms      1.56 mVpp
-ss_hot   126 uV rms      1.78 mVpp
-ff_cold  100 uV rms      1.40 mVpp
+tt       110 uV rms      1.55 mVpp
+ss_hot   123 uV rms      1.74 mVpp
+ff_cold  99 uV rms       1.40 mVpp
 =======  ==============  ===========================
 
 The figure relies on the kit's resistors making noise. A test (tests/test_noise_models.py)
@@ -204,9 +212,9 @@ bench's swing reaches the same fractions of its swing at 600 mVpp.
 
 .. include:: los_levels_table.rst
 
-The assert level stays at 1.03 mVpp or more (ff_cold) and the deassert level at 2.98 mVpp or
-less (ss_hot), between the amplifier's noise (1.40 to 1.78 mVpp for a bit error ratio of
-1e-12) and the 5 mVpp from which data is specified. la_los draws 0.14 to 0.23 mA and loads each
+The assert level stays at 1.18 mVpp or more (ff_cold) and the deassert level at 2.15 mVpp or
+less (ff_hot), near the amplifier's noise (1.40 to 1.74 mVpp for a bit error ratio of
+1e-12) and well below the 5 mVpp from which data is specified. la_los draws 0.14 to 0.23 mA and loads each
 output with 11 to 14 fF.
 
 The whole amplifier runs the sequence that a receiver sees: no data with 11.4 mV of input
@@ -219,21 +227,21 @@ with no other edge, and its levels lie within 0.001 % of the rails.
 =======  ===========================  ===========================
 Corner   Deassert after data starts   Assert after data ends
 =======  ===========================  ===========================
-tt       130 ns                       73 ns
-ss_hot   166 ns                       89 ns
-ss_cold  220 ns                       86 ns
-ff_cold  100 ns                       59 ns
-ff_hot   85 ns                        59 ns
+tt       127 ns                       74 ns
+ss_hot   144 ns                       94 ns
+ss_cold  222 ns                       85 ns
+ff_cold  102 ns                       58 ns
+ff_hot   75 ns                        61 ns
 =======  ===========================  ===========================
 
-With -11.4 mV of offset at tt los falls after 131 ns and rises after 70 ns.
+With -11.4 mV of offset at tt los falls after 129 ns and rises after 71 ns.
 
 After a loud input the filter holds almost none of the correction, so when the input stops the
 chain settles on the rail that its offset picks. The full-wave detector reads that rail as
 signal, and los stays low until the loop has slewed the chain off it. With 11.4 mV of offset
-the model's record of 600 mVpp followed by silence gives 5.7 us (ff_cold) to 26.5 us (ss_hot)
+the model's record of 600 mVpp followed by silence gives 6.0 us (ff_hot) to 22.0 us (ss_cold)
 until the chain output leaves its rail (``doc/model_records.rst``). The detector then asserts
-within the 59 to 89 ns above, so los rises within 27 us of the end of a loud burst at every
+within the 58 to 94 ns above, so los rises within 23 us of the end of a loud burst at every
 corner, against the 100 us that optical modules allow.
 
 The trip points are not yet held under mismatch. Eight fixed-seed samples of the los bench at
@@ -253,13 +261,13 @@ The patches are in tests/faults/.
 =====================  ==============================================  ==================================
 Patch                  Slip                                            Caught by
 =====================  ==============================================  ==================================
-rs_in_rppd             la_bias's R_S drawn in rppd at the same 183     spec:gain, 44.39 dB at ff_cold and
-                       ohm at tt, so gm no longer tracks the rsil      45.30 dB at ss_cold
+rs_in_rppd             la_bias's R_S drawn in rppd at the same 183     spec:gain, 45.22 dB at ff_cold
+                       ohm at tt, so gm no longer tracks the rsil
                        loads
-filter_cap_tenth       la_lpf's capacitor at a tenth of its area, so   spec:model_f_low, 371 to 1952 kHz
+filter_cap_tenth       la_lpf's capacitor at a tenth of its area, so   spec:model_f_low, 560 to 1646 kHz
                        the model's lower cutoff rises tenfold          over the five corners
 los_no_hysteresis      la_los's tap switches held, so the reference    spec:los_hysteresis, 0.15 to
-                       stays on the deassert tap and both trip points  0.22 dB over the five corners
+                       stays on the deassert tap and both trip points  0.21 dB over the five corners
                        meet
 crossed_drain_straps   S1's drain straps crossed in la_core's layout   lvs of la_core
 =====================  ==============================================  ==================================
@@ -276,13 +284,13 @@ the figures in the middle column.
 Item          Published design                              telmar-limit
 ============  ============================================  ====================================================
 Process       0.5 um CMOS, 3.3 V                            SG13G2 sg13_lv devices, 1.08 to 1.32 V
-Bit rate      155 Mb/s, 137 MHz bandwidth in simulation     1.25 Gb/s, 1061 MHz or more extracted
-Gain          74 dB, down to 44 dB by an off-chip resistor  46.8 to 51.7 dB over the corners, fixed
-Bias          PTAT current, 10 dB of gain change over PVT   constant-gm beta multiplier with an rsil R_S, 4.85 dB
-Offset loop   10 uF external capacitor, 3.68 kHz cutoff     6.85 Mohm and 20 pF on chip, 161 kHz or less
+Bit rate      155 Mb/s, 137 MHz bandwidth in simulation     1.25 Gb/s, 1088 MHz or more extracted
+Gain          74 dB, down to 44 dB by an off-chip resistor  49.4 to 50.6 dB over the locked corners and 48.1 to 51.9 dB with the crossings, fixed
+Bias          PTAT current, 10 dB of gain change over PVT   constant-gm beta multiplier with an rsil R_S and a share of an rppd reference, 1.2 dB of spread over the locked corners and 3.8 dB with the crossings
+Offset loop   10 uF external capacitor, 3.68 kHz cutoff     6.85 Mohm and 20 pF on chip, 140 kHz or less
 Input         no 50 ohm termination                         100 ohm differential on chip
 Output        950 mVpp single-ended, AC-coupled 50 ohm      501 mVppd or more into 100 ohm and 0.3 pF a side
-Power         198 mW                                        26.5 mW at tt
+Power         198 mW                                        26.7 mW at tt
 ============  ============================================  ====================================================
 
 **Supply and followers.** The published design already leaves out source followers between
@@ -295,15 +303,17 @@ neutralizing capacitors on S2 to S6 and a capacitive degeneration zero in S1.
 **Loads and bias.** The published design compensates gm against temperature with a PTAT
 current, and its gain still moves by 10 dB over PVT. Here the loads and the beta
 multiplier's R_S are both rsil, and S2 to S6 run at the beta multiplier's current density
-and length, so a stage's gain is a ratio of two rsil resistors. What remains of the spread
-comes from r_o, which falls with temperature, and from the supply, which moves the tails'
-drains. S1's pair runs at twice that length for offset, and adds about 0.9 dB of spread.
+and length, so a stage's gm R_D is a ratio of two rsil resistors. A pair's r_o still falls
+with temperature, which with that bias alone cost about 3.5 dB of gain from -20 to 85 C and
+put the limiting onset above 4 mVpp at 1.08 V and 85 C. The tail reference therefore takes
+18 of its 60 uA at tt from the buffer's rppd beta multiplier, whose current rises with
+temperature where the rsil one falls. S1's pair runs at twice the stages' length for offset.
 
 **Offset loop.** A 10 uF capacitor has no on-chip equivalent. The filter is 6.85 Mohm of
 rhigh in each leg, split into 24 pieces so that each leg puts only about 4 fF on the chain
 output, and 20 pF of cap_cmim between gp and gn. A transconductor sinks the correction
 current from the input termination, so the input needs no follower to set its operating
-point. The lower cutoff rises from 3.68 kHz to at most 161 kHz, which costs DDJ at PRBS15
+point. The lower cutoff rises from 3.68 kHz to at most 140 kHz, which costs DDJ at PRBS15
 and a recovery time after loud bursts, both shown above.
 
 **Buffer.** The output stays CML. The output pair that drives 100 ohm and 0.3 pF a side

@@ -344,3 +344,23 @@ The detector and the plan's later steps were reviewed before they were built.
      - This applies to drawing the other leaves, which is not yet done; each leaf is to be
        simulated from a merged-finger extraction as la_core is.
      - not yet run; one eye at tt is to be timed before and after the leaves are drawn
+
+Later findings
+--------------
+
+Found after the reviews above, at crossings that the locked corners do not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - Onset 4.34 to 4.57 mVpp at 1.08 V and 85 C with tt or ff MOS.
+     - serious
+     - The tail reference takes 30 % rppd current, which lifts the gain when hot.
+     - onset_low_supply and onset_high_common_mode rows; ``make corners``

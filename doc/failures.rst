@@ -753,3 +753,43 @@ Fix
    its fifth trial at 5 mVpp in the same way, where 0.1 had passed. A trial whose operating
    point fails therefore runs once more at the other threshold (0.1 first, then 0.3), and the
    bench prints that it did. Every crossing then passes.
+
+Onset at the hot, low-supply crossings
+--------------------------------------
+
+Symptom
+   The onset bench gave 4.34 mVpp at ff MOS, bcs passives, 1.08 V and 85 C, and 4.005 mVpp at
+   tt, 1.08 V and 85 C, against the 4 mVpp row. With the source 0.1 V below vdd they read 4.57
+   and 4.12 mVpp. The locked corners, none of which pairs 1.08 V with tt or ff MOS, read
+   3.69 mVpp or less, and data still passed at 5 mVpp.
+
+Cause
+   The onset follows the limited swing over the gain, at about 1.4 times their ratio in an
+   open-loop dc sweep of the whole amplifier (a scratch deck, not kept). These crossings had
+   the lowest gain of the ranges, 46.1 dB, and the largest swing, 669 mVppd. The gain fell by
+   about 3.5 dB from -20 to 85 C. A pair's gm R_D moves by about 7 %, but its gm r_o falls from
+   about 20 to 12 (xs3 at the crossings' operating points), and the rsil reference current
+   falls by 27 % over that range. The buffer's rppd reference current rises by 17 %, so its
+   swing rises with temperature.
+
+   Three other repairs were tried with the same dc sweep, all on the schematic:
+
+   * An output pair twice as wide, with 1.5 times the pre-driver's degeneration to hold the
+     gain: the pair switched more fully, the swing rose by 5 % and the onset stayed at
+     4.67 mVpp.
+   * A buffer tail 20 % smaller at the crossing, as a reference that held the swing would
+     set it: the swing fell by 17 % but the gain by 1.1 dB, to 45.0 dB, and the onset by only
+     7.5 %.
+   * A replica that held a reference finger at the stage tails' drain voltage, with an
+     amplifier as for the buffer's tails: the tails' rise of about 9 % from 1.08 to 1.32 V
+     went, but the gain then spanned 42.1 to 52.0 dB over the crossings. The tails' drain
+     voltage had been making up part of the gain lost at 85 C.
+
+Fix
+   The tail reference takes 42 of its 60 uA at tt from M5 and 18 uA from a PMOS on the buffer
+   reference's mirror gate, so it carries a share of the rppd current, which rises with
+   temperature. Over the twenty crossings of supply, temperature and MOS with both ends of the
+   input common mode the dc sweep's slope at zero gives 48.0 to 51.9 dB, against 46.1 to 52.2 dB
+   before. The
+   onset bench gives 3.66 mVpp at ff, bcs, 1.08 V, 85 C with the source at vdd - 0.1 V, and
+   2.99 mVpp at tt there. ``make corners`` now runs the onset at every crossing.

@@ -33,19 +33,21 @@ the locked limits.
 
 | Figure | Limit | tt | Worst, where |
 |---|---|---|---|
-| Gain, pins to pins at 100 MHz | 46 to 52 dB | 49.30 dB | 46.85 dB ss_hot, 51.69 dB ff_cold |
-| -3 dB bandwidth | 900 MHz or more | 1240 MHz | 1061 MHz, ss_hot |
-| Limiting onset | 4 mVpp or less | 2.61 mVpp | 3.69 mVpp, ff_hot |
+| Gain, pins to pins at 100 MHz | 46 to 52 dB | 50.14 dB | 49.36 dB ss_cold, 50.60 dB ff_cold |
+| -3 dB bandwidth | 900 MHz or more | 1246 MHz | 1088 MHz, ss_hot |
+| Limiting onset | 4 mVpp or less | 2.36 mVpp | 2.84 mVpp, ff_hot |
+| Limiting onset at 1.08 V and 85 C, source 0.1 or 0.2 V below vdd | 4 mVpp or less | 2.99 mVpp | 3.66 mVpp, ff_hot at 0.1 V |
+| Limiting onset with the source 0.1 V below vdd | 4 mVpp or less | 2.39 mVpp | 3.09 mVpp, ff_hot |
 | Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 |
-| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.41 to 50.15 % | 49.41 %, tt mismatch sample at 5 mVpp |
-| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 585 mVppd | 501 mVppd, ss_cold |
-| Power | 32 mW or less | 26.5 mW | |
-| Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 75.7 kHz, 83.3 deg | 161 kHz and 76.6 deg, ff_cold |
-| Model against transistors, -3 dB bandwidth | 15 % or less | 1.9 % | 8.9 %, ss_hot |
-| Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.56 mVpp | 1.78 mVpp, ss_hot |
-| los assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.580, ff_hot |
-| los deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.857, ss_cold |
-| los hysteresis | 2 to 6 dB | 2.51 dB | 2.28 dB, ff_cold |
+| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.41 to 50.08 % | 49.41 %, tt mismatch sample at 5 mVpp |
+| Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 586 mVppd | 501 mVppd, ss_cold |
+| Power | 32 mW or less | 26.7 mW | |
+| Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 85.1 kHz, 82.3 deg | 140 kHz and 78.8 deg, ff_cold |
+| Model against transistors, -3 dB bandwidth | 15 % or less | 1.6 % | 7.8 %, ss_hot |
+| Amplitude for a bit error ratio of 1e-12, .noise estimate | 5 mVpp or less | 1.55 mVpp | 1.74 mVpp, ss_hot |
+| los assert, fraction of the limited swing | 0.55 or more | 0.617 | 0.579, ff_hot |
+| los deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.857, ss_hot |
+| los hysteresis | 2 to 6 dB | 2.49 dB | 2.29 dB, ff_cold |
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
@@ -84,15 +86,15 @@ thirds of the run. The specification allows no ideal source between the blocks, 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Assert, fraction of the limited swing | 0.55 or more | 0.616 | 0.622 | 0.650 | 0.601 | 0.580 |
-| Deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.855 | 0.857 | 0.781 | 0.789 |
-| Hysteresis | 2 to 6 dB | 2.51 | 2.77 | 2.41 | 2.28 | 2.68 |
-| Assert, referred to the input (mVpp) | | 1.38 | 1.79 | 1.15 | 1.03 | 1.77 |
-| Deassert, referred to the input (mVpp) | | 2.14 | 2.98 | 1.82 | 1.52 | 2.79 |
-| Supply current (mA) | 0.4 or less | 0.182 | 0.172 | 0.142 | 0.193 | 0.228 |
+| Assert, fraction of the limited swing | 0.55 or more | 0.617 | 0.627 | 0.650 | 0.603 | 0.579 |
+| Deassert, fraction of the limited swing | 0.9 or less | 0.822 | 0.857 | 0.856 | 0.785 | 0.788 |
+| Hysteresis | 2 to 6 dB | 2.49 | 2.71 | 2.39 | 2.29 | 2.67 |
+| Assert, referred to the input (mVpp) | | 1.25 | 1.25 | 1.22 | 1.18 | 1.38 |
+| Deassert, referred to the input (mVpp) | | 1.94 | 2.05 | 1.92 | 1.75 | 2.15 |
+| Supply current (mA) | 0.4 or less | 0.181 | 0.172 | 0.142 | 0.192 | 0.229 |
 | Load on outp and outn (fF) | 15 or less | 12.5 | 12.1 | 11.0 | 13.4 | 14.1 |
-| los falls after 5 mVpp starts (ns) | | 130 | 166 | 220 | 100 | 85 |
-| los rises after it ends (ns) | | 73 | 89 | 86 | 59 | 59 |
+| los falls after 5 mVpp starts (ns) | | 127 | 144 | 222 | 102 | 75 |
+| los rises after it ends (ns) | | 74 | 94 | 85 | 58 | 61 |
 
 The figures come from the `make signoff` run that the datasheet names. The input-referred
 levels are the inputs at which the onset bench's swing reaches each fraction of its swing at
@@ -120,7 +122,7 @@ ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail 
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
 the pairs. `signoff run signoff/la_core.toml` checks it with zero DRC errors in the kit's
 KLayout deck and an LVS match, and holds the core's own bandwidth, from the pins to sp and
-sn with the buffer as its load, to 900 MHz or more (987 MHz at ss_hot).
+sn with the buffer as its load, to 900 MHz or more (1019 MHz at ss_hot).
 A planted fault, `tests/faults/crossed_drain_straps.patch`, crosses S1's outputs and must
 fail LVS.
 
@@ -159,7 +161,8 @@ is run through the ac bench against the same netlist without resistance. Magic's
 takes each supply at one pin, so the pins are also joined to the network at the right end of
 the cell. The first drawing had 2.55 um vss rails, Metal5 alone over the tail rows and vdd on
 its Metal2 rail, and one of its runs joins every vss node, to separate the supply from the
-rest. The tail-source rise is that of the highest tail source at ff_cold.
+rest. The tail-source rise is that of the highest tail source at ff_cold. These runs were made
+before the tail reference took a share of the rppd reference's current, and were not repeated.
 
 | la_core netlist | Gain, bandwidth at ss_hot | Gain, bandwidth at ff_cold | Stages at ff_cold | Tail-source rise |
 |---|---|---|---|---|
@@ -238,7 +241,7 @@ make test
 | `make layout` | draws la_core into `build/layout/la_core.gds` |
 | `make extract` | extracts it and merges each device's fingers |
 | `make picture` | redraws `doc/la_core_layout.png` from the GDS |
-| `make corners` | runs the crossed corners and rewrites `doc/corners_table.rst` |
+| `make corners` | runs the crossed corners and the onset at every crossing of supply and temperature, and rewrites `doc/corners_table.rst` |
 | `make wiring` | checks la_core's cuts and straps against the kit's current-density rule and its resistors (part of `make test`) |
 | `make bench-tests` | runs the eye bench's own tests, four whole-amplifier eyes that repeat what the sign-off runs, outside CI |
 | `make mismatch` | runs 48 mismatch samples of the 5 mVpp eye at ss_cold and twelve at ss_hot |
