@@ -44,10 +44,14 @@ low-resistance passives, 1.08 V, -20 C) to 51.9 dB (fast MOS, high-resistance pa
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
 limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. With
-the buffer reference's M2 sixteen times its M1 and its amplifier's mirror 16 by 4 um, 46 of
-the 48 samples give a lowest swing of 447 mVppd (sample 30), a mean of 492 mVppd, a sigma of
-18.4 mVppd and a mean less three sigma of 437 mVppd. Twelve samples of the design before that
-change gave a sigma of 27.3 mVppd and a mean less three sigma of 410 mVppd, and with 4 um
-reference devices the lowest sample was 423 mVppd and the mean less three sigma 341 mVppd. In
-samples 34 and 43 the eye's filter search did not settle in twelve trials, so they have no
-figure; the failure notes say what was seen.
+the present tail reference, 43 of the 48 samples give a lowest swing of 446 mVppd (sample
+30), a mean of 494 mVppd, a sigma of 17.4 mVppd and a mean less three sigma of 442 mVppd. At
+ss_hot all twelve samples give figures, with a lowest swing of 540 mVppd and a mean less
+three sigma of 520 mVppd. In samples 1, 12, 13, 28 and 45 at ss_cold the eye's filter search
+did not settle in twelve trials, so they have no figure; the failure notes say what was seen.
+
+The duty cycle misses its limit under mismatch at ss_cold. Sample 40 gives 55.82 % and
+sample 23 54.54 %, and the other 41 samples lie between 47.39 and 50.19 %. With the same
+draws and the tail reference at its former current (a rerun of that sample's eye, described
+in the failure notes), sample 40 gives 54.33 %. The
+duty rows hold over the twelve samples at tt, and the miss stays on the pending list.

@@ -793,3 +793,34 @@ Fix
    before. The
    onset bench gives 3.66 mVpp at ff, bcs, 1.08 V, 85 C with the source at vdd - 0.1 V, and
    2.99 mVpp at tt there. ``make corners`` now runs the onset at every crossing.
+
+Duty under mismatch at ss_cold
+------------------------------
+
+Symptom
+   In ``make mismatch`` with the present tail reference, sample 40 of the 48 eyes at ss_cold
+   gives a duty cycle of 55.82 % at 5 mVpp, against the 45 to 55 % limit, and sample 23
+   gives 54.54 %. The other 41 samples with figures lie between 47.39 and 50.19 %, and the
+   twelve samples of the duty rows at tt between 49.41 and 50.08 %.
+
+Cause
+   Not yet known. The device added to la_bias gives every sample other draws, so the earlier
+   48 samples (47.33 to 51.08 %) were other parts. Sample 40's eye was rerun three times with
+   its own header and cells from that run, and only la_bias's two reference PMOS changed, which
+   keeps every draw:
+
+   ================================================  ==========  =============  =========
+   Tail reference                                    Duty        Filter search  vg
+   ================================================  ==========  =============  =========
+   present: M5 28.7 um, rppd PMOS 10.3 um             55.82 %     7 trials       4.617 mV
+   former current: M5 40 um, rppd PMOS 0.15 um        54.33 %     7 trials       4.639 mV
+   4.5 % more current: M5 30 um, rppd PMOS 10.8 um    50.28 %     4 trials       5.285 mV
+   ================================================  ==========  =============  =========
+
+   A change of 4.5 % in every tail moves this part's duty by 5.5 points, and the search settles
+   0.67 mV apart. The loop senses the chain output ahead of the buffer, so the buffer's own
+   offset on S6's edges is not removed, but a shift that large points to the same second
+   state of the circuit that the filter search meets in the samples that do not settle.
+
+Fix
+   None yet. The miss is on the pending list.

@@ -51,6 +51,9 @@ the locked limits.
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
+Under mismatch at ss_cold, outside CI (`make mismatch`), one of 48 samples gives a duty cycle
+of 55.82 %, above its limit, and another 54.54 %. `signoff/pending` lists the miss.
+
 ## Loss-of-signal detector
 
 la_los (`circuits/la_los.spice`) watches the buffer outputs and holds los high while the signal
