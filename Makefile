@@ -36,7 +36,7 @@ signoff: extract model
 	done; exit $$status
 
 # crossings of process, supply, temperature and passives, with the extracted core, outside CI,
-# and the onset at every crossing of supply and temperature (about 40 minutes at JOBS=8).
+# and the onset at every crossing of supply and temperature
 # the tails bench names schematic devices, and an operating point needs no parasitics.
 # a missed row is recorded in the table rather than stopping the run
 corners: setup extract

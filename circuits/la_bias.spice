@@ -8,10 +8,7 @@ xbamp vdd vss bd2 bn1 bpg nbias la_bias_amp
 xreplica vdd vss bn1 nbuf replica la_bias_replica
 xtamp vdd vss replica bpg nbuf bpg la_bias_tail_amp
 
-* the pairs' output conductance costs the chain more gain at 85 c than at -20 c, and the
-* rsil reference falls by 27 % over that range while the rppd one rises by 17 %. a share of
-* the rppd current in the tail reference holds the gain, which the onset needs at the hot,
-* low-supply crossings.
+* rppd share of the tail reference: its rise when hot offsets the pairs' loss of r_o
 xmix nbias bpg vdd vdd sg13_lv_pmos w=10.3u l=1u ng=1 ; 18 ua of the tail finger's 60 ua at tt
 .ends la_bias
 

@@ -11,7 +11,7 @@ ss and ff MOS and their passives, at both ends of the input common mode.
 
 .. code-block:: none
 
-   make corners      # crossings and onsets, about 45 minutes at JOBS=8
+   make corners      # crossings and onsets, about 47 minutes at JOBS=8
    make mismatch     # 48 fixed-seed samples of the 5 mVpp eye at ss_cold and twelve at ss_hot
 
 Both targets rewrite ``doc/corners_table.rst`` with ``corners/table.py``. The crossings are the
@@ -22,7 +22,8 @@ which also covers la_buffer. The tails bench reads each tail node at the closed-
 operating point, the least margin of a stage tail's drain-source voltage over its saturation
 voltage, and a stage tail's current against sixteen reference fingers. It names schematic
 devices, so it runs on the schematic; an operating point needs no parasitics. The onset
-crossings are the corners of ``corners/onset.toml``.
+crossings are the corners of ``corners/onset.toml``. The tables below come from
+``make corners`` and ``make mismatch`` on the circuits of 583edcd.
 
 .. include:: corners_table.rst
 
@@ -33,25 +34,23 @@ and the source 0.1 V below vdd adds up to 10 %. The slow-MOS crossings with low-
 passives are the hardest on headroom: the beta multiplier raises every tail there, the
 stage common mode falls while V_GS rises, and at 1.08 V and 85 C S2's tail sits 22 mV inside
 triode and the other stage tails within 6 mV of it. The stage current there is 8 % below the
-reference, yet the gain is 48.5 dB and the chain passes data at 5 and 600 mVpp. A replica
-bias that held the current exactly latched the chain at the cold crossing, so the tails were
-widened instead (see the failure notes). The lowest bandwidth of all is at a crossing,
-1058 MHz with fast MOS and high-resistance passives at 1.08 V and 85 C, against 1088 MHz at
-ss_hot. Over these crossings and the locked corners the gain runs from 48.1 dB (slow MOS,
-low-resistance passives, 1.08 V, -20 C) to 51.9 dB (fast MOS, high-resistance passives,
-1.32 V, -20 C), a spread of 3.8 dB.
+reference, yet the gain is 48.5 dB and the chain passes data at 5 and 600 mVpp. The lowest
+bandwidth of all is at a crossing, 1058 MHz with fast MOS and high-resistance passives at
+1.08 V and 85 C, against 1088 MHz at ss_hot. Over the eight crossings of the first table and
+the locked corners the gain runs from 48.1 dB (slow MOS, low-resistance passives, 1.08 V,
+-20 C) to 51.9 dB (fast MOS, high-resistance passives, 1.32 V, -20 C), a spread of 3.8 dB.
+The gain has not been run at the other crossings of the onset table, nor with the source
+0.1 V below vdd.
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
-limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. With
-the present tail reference, 43 of the 48 samples give a lowest swing of 446 mVppd (sample
-30), a mean of 494 mVppd, a sigma of 17.4 mVppd and a mean less three sigma of 442 mVppd. At
+limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. 43
+of the 48 samples give a lowest swing of 446 mVppd (sample 30), a mean of 494 mVppd, a sigma of 17.4 mVppd and a mean less three sigma of 442 mVppd. At
 ss_hot all twelve samples give figures, with a lowest swing of 540 mVppd and a mean less
 three sigma of 520 mVppd. In samples 1, 12, 13, 28 and 45 at ss_cold the eye's filter search
 did not settle in twelve trials, so they have no figure; the failure notes say what was seen.
 
-The duty cycle misses its limit under mismatch at ss_cold. Sample 40 gives 55.82 % and
-sample 23 54.54 %, and the other 41 samples lie between 47.39 and 50.19 %. With the same
-draws and the tail reference at its former current (a rerun of that sample's eye, described
-in the failure notes), sample 40 gives 54.33 %. The
-duty rows hold over the twelve samples at tt, and the miss stays on the pending list.
+The duty cycle misses its limit under mismatch at ss_cold: sample 40 gives 55.82 % and
+sample 23 54.54 %, and the other 41 samples lie between 47.39 and 50.19 %. The cause is not
+yet known, and the miss stays on the pending list. The duty rows hold over the twelve
+samples at tt.

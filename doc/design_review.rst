@@ -235,8 +235,9 @@ amplifier with la_core from its layout (the project's extraction, see the README
    * - C1
      - Crossings of process, supply, temperature and passives beyond the locked corners.
      - moderate
-     - Every row holds at eight crossings with la_core extracted; the worst bandwidth there
-       is 1071 MHz and the lowest gain 46.5 dB.
+     - Every row of the crossings table holds at its eight crossings with la_core extracted,
+       with 1058 MHz and 48.1 dB at worst, and the onset at all twenty of supply and
+       temperature.
      - ``make corners`` (doc/corners.rst)
 
 Review of the drawn core
@@ -290,10 +291,9 @@ kit's parasitic tables and one resistance extraction of the drawing made outside
      - The buffer reference's M2 is sixteen times its M1, which puts 131 mV across its R_S at
        ss_cold against 79 mV, and its tail amplifier's mirror is 16 by 4 um. Over 48 samples
        of the bias bench at ss_cold the buffer's tail current then has a sigma of 3.3 %
-       against 5.4 % before. With the present tail reference, 43 of the 48 eyes at ss_cold
-       give a lowest swing of 446 mVppd, a mean of 494, a sigma of 17.4 and a mean less three
-       sigma of 442 mVppd; the filter search of the other five did not settle
-       (doc/corners.rst).
+       against 5.4 % before. 43 of the 48 eyes at ss_cold give a lowest swing of 446 mVppd,
+       a mean of 494, a sigma of 17.4 and a mean less three sigma of 442 mVppd; the filter
+       search of the other five did not settle (doc/corners.rst).
      - ``make mismatch`` (48 samples at ss_cold), doc/corners.rst
 
 Review of the loss-of-signal plan

@@ -51,8 +51,8 @@ the locked limits.
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
-Under mismatch at ss_cold, outside CI (`make mismatch`), one of 48 samples gives a duty cycle
-of 55.82 %, above its limit, and another 54.54 %. `signoff/pending` lists the miss.
+The duty cycle misses its limit under mismatch at ss_cold, outside CI
+([doc/corners.rst](doc/corners.rst)), and `signoff/pending` lists the miss.
 
 ## Loss-of-signal detector
 
@@ -110,11 +110,8 @@ The ramps move the output by about 0.5 dB/us. With the taps held by the planted 
 so each trip point lags its ramp by about 0.1 dB and the hysteresis above reads high by as much
 as twice that.
 
-Under mismatch, with the former 162 kohm filter, the trip points move together, by 4.5 %
-(deassert) and 6.7 % (assert) one sigma in eight samples at tt, while the hysteresis stays
-within 2.4 to 3.0 dB. Two of the eight samples put the assert below 0.55. No row holds the
-detector under mismatch yet, and `signoff/pending` lists it. By the area scaling of threshold mismatch, most of the spread comes
-from the followers, whose size the 15 fF load budget caps, and from the tail copy.
+No row holds the detector under mismatch yet; the datasheet gives what eight samples showed,
+and `signoff/pending` lists it.
 
 ## Layout
 
