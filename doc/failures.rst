@@ -790,8 +790,7 @@ Fix
    reference's mirror gate, so it carries a share of the rppd current, which rises with
    temperature. Over the twenty crossings of supply, temperature and MOS with both ends of the
    input common mode the dc sweep's slope at zero gives 48.0 to 51.9 dB, against 46.1 to 52.2 dB
-   before. The
-   onset bench gives 3.66 mVpp at ff, bcs, 1.08 V, 85 C with the source at vdd - 0.1 V, and
+   before. The onset bench gives 3.66 mVpp at ff, bcs, 1.08 V, 85 C with the source at vdd - 0.1 V, and
    2.99 mVpp at tt there. ``make corners`` now runs the onset at every crossing.
 
 Duty under mismatch at ss_cold

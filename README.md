@@ -36,8 +36,8 @@ the locked limits.
 | Gain, pins to pins at 100 MHz | 46 to 52 dB | 50.14 dB | 49.36 dB ss_cold, 50.60 dB ff_cold |
 | -3 dB bandwidth | 900 MHz or more | 1246 MHz | 1088 MHz, ss_hot |
 | Limiting onset | 4 mVpp or less | 2.36 mVpp | 2.84 mVpp, ff_hot |
-| Limiting onset at 1.08 V and 85 C, source 0.1 V below vdd | 4 mVpp or less | | 3.66 mVpp, ff_hot |
-| Limiting onset with the source 0.1 V below vdd | 4 mVpp or less | | 3.09 mVpp, ff_hot |
+| Limiting onset at 1.08 V and 85 C, source 0.1 or 0.2 V below vdd | 4 mVpp or less | 2.99 mVpp | 3.66 mVpp, ff_hot at 0.1 V |
+| Limiting onset with the source 0.1 V below vdd | 4 mVpp or less | 2.39 mVpp | 3.09 mVpp, ff_hot |
 | Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 |
 | Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.41 to 50.08 % | 49.41 %, tt mismatch sample at 5 mVpp |
 | Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 586 mVppd | 501 mVppd, ss_cold |
@@ -51,10 +51,8 @@ the locked limits.
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
-The two onset rows beyond the locked corners run at ff_hot alone, where each is highest;
-`make corners` runs the onset at every crossing of supply and temperature, at both ends of the
-input common mode ([doc/corners.rst](doc/corners.rst)). The duty cycle misses its limit under
-mismatch at ss_cold, outside CI (the same document), and `signoff/pending` lists the miss.
+The duty cycle misses its limit under mismatch at ss_cold, outside CI
+([doc/corners.rst](doc/corners.rst)), and `signoff/pending` lists the miss.
 
 ## Loss-of-signal detector
 
