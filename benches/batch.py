@@ -16,13 +16,20 @@ def run(folder, name, text):
     output = done.stdout + done.stderr
     log.write_text(output)
 
-    # a code model that cannot read its file says so in a warning, and runs on
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith(("error", "fatal"))
-              or any(sign in line.lower() for sign in ("timestep too small", "error occured", "error occurred"))]
+    failed = faults(output)
     if done.returncode != 0 or failed:
         raise BenchError(f"ngspice failed in {deck.name}: {failed[:2] or done.returncode}; see {log}")
     return output
+
+
+def faults(output):
+    """The lines of an ngspice log that void its run."""
+    # a code model that cannot read its file says so in a warning, and runs on; where newton,
+    # gmin and source stepping all fail, the operating point is a transient's end, which stops
+    # long before the offset filter settles, and the run goes on from it
+    signs = ("timestep too small", "error occured", "error occurred", "transient op started")
+    return [line for line in output.splitlines()
+            if line.lower().startswith(("error", "fatal")) or any(sign in line.lower() for sign in signs)]
 
 
 def printed(text, name):

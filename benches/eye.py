@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PRBS7 eye of the whole amplifier, started from the filter's limiting-mode equilibrium."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,8 @@ MOST_TRIALS = 12
 # at 0.1 at one crossing and at 0.3 at another, so a trial whose operating point fails runs
 # once more at the next threshold; a run that converges gives the same figures at either
 PIVOTS = (0.1, 0.3)
+DRIVEN = ("vdd", "cm", "dp", "dn")
+FILTER = ("xdut.gp", "xdut.gn")
 
 TEMPLATE = """* {title}
 .include {header}
@@ -71,9 +74,9 @@ def simulate(setup, name, positive, negative, analysis, initial="", pivot=PIVOTS
 
 
 def operating_point(setup):
-    """Closed-loop bias with no data: each filter leg's DC drop, and the pins' share of the EMF."""
-    analysis = "\n".join([
-        "op",
+    """Closed-loop bias with no data: each filter leg's DC drop, the pins' share of the EMF, and
+    every node's voltage there where the run needed node sets to reach it."""
+    measures = [
         "let drop_p = v(xdut.xblocks.sp) - v(xdut.gp)",
         "let drop_n = v(xdut.xblocks.sn) - v(xdut.gn)",
         "let common_g = (v(xdut.gp) + v(xdut.gn)) / 2",
@@ -82,11 +85,58 @@ def operating_point(setup):
         "ac lin 1 100e6 100e6",
         "let share = mag(v(inp) - v(inn)) / 2",
         "print share",
-    ])
+    ]
     # the pattern starts at zero, so the operating point sees only the test offset
     offset = setup["offset"] / 2
-    text = simulate(setup, "eye_op", f"dc {offset:.9g} ac 1", f"dc {-offset:.9g} ac -1", analysis)
-    return {name: printed(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
+    positive, negative = f"dc {offset:.9g} ac 1", f"dc {-offset:.9g} ac -1"
+    nodes = {}
+    try:
+        text = simulate(setup, "eye_op", positive, negative, "\n".join(["op"] + measures))
+    except BenchError as error:
+        if "transient op started" not in str(error).lower():
+            raise
+        # where newton, gmin and source stepping all miss a mismatch draw's closed-loop point,
+        # the pseudo-transient fallback stops long before the offset filter settles; the draw's
+        # point lies beside that of the same corner with no mismatch, and converges from there
+        header = Path(setup["header"]).read_text()
+        plain = without_mismatch(header)
+        if plain == header:
+            raise BenchError(f"{error}; the run has no mismatch to leave out") from None
+        corner = dict(setup, header=setup["folder"] / "corner_header.spice")
+        corner["header"].write_text(plain)
+        simulate(corner, "eye_corner_op", positive, negative, written("op", "eye_corner_op.raw"))
+        start = voltages(setup["folder"] / "eye_corner_op.raw")
+        text = simulate(setup, "eye_op_nodeset", positive, negative,
+                        "\n".join([written("op", "eye_op_nodeset.raw")] + measures), nodeset(start))
+        # the trials start from the draw's own point
+        nodes = voltages(setup["folder"] / "eye_op_nodeset.raw")
+    figures = {name: printed(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
+    return figures, nodes
+
+
+def without_mismatch(header):
+    """signoff's header with each model library's mismatch section swapped for the corner's own."""
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", header, flags=re.M | re.I)
+
+
+def written(analysis, raw):
+    return "\n".join(["save all", analysis, "set filetype=binary", f"write {raw} all"])
+
+
+def voltages(raw):
+    """Every node's voltage in an operating point's raw file."""
+    plot = rawfile.read(raw)[0]
+    nodes = {}
+    for name, kind in zip(plot.variables, plot.types):
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        # device-internal nodes are left to the models, and the driven nodes to their sources
+        if kind == "voltage" and "#" not in node and not node.startswith("n.") and node not in DRIVEN:
+            nodes[node] = plot.vector(name)[0].real
+    return nodes
+
+
+def nodeset(nodes, leave=()):
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in nodes.items() if node not in leave)
 
 
 def driver(setup, bits, unit_interval, emf):
@@ -97,11 +147,13 @@ def driver(setup, bits, unit_interval, emf):
     return pwl.spice(times, levels + offset), pwl.spice(times, -levels - offset)
 
 
-def trial(setup, index, bits, unit_interval, emf, vg, common):
+def trial(setup, index, bits, unit_interval, emf, vg, common, nodes):
     positive, negative = driver(setup, bits, unit_interval, emf)
     stop = (len(bits) + 1) * unit_interval
     raw = setup["folder"] / f"eye_trial{index}.raw"
-    initial = f".ic v(xdut.gp)={common + vg / 2:.9g} v(xdut.gn)={common - vg / 2:.9g}"
+    initial = "\n".join(filter(None, [
+        f".ic v(xdut.gp)={common + vg / 2:.9g} v(xdut.gn)={common - vg / 2:.9g}",
+        nodeset(nodes, leave=FILTER)]))
     analysis = "\n".join([
         f"tran {unit_interval / 50:.4g} {stop:.6g}",
         "set filetype=binary",
@@ -132,7 +184,7 @@ def main():
     bits = prbs.prbs7(SETTLE_BITS + MEASURED_BITS)
     start, stop = SETTLE_BITS * unit_interval, (SETTLE_BITS + MEASURED_BITS) * unit_interval
 
-    op = operating_point(setup)
+    op, nodes = operating_point(setup)
     emf = setup["vin"] / op["share"]
 
     # search for the filter voltage whose chain-output average, less each leg's gate-current drop, is itself
@@ -143,7 +195,7 @@ def main():
     limit = None
     beyond_range = False
     for index in range(MOST_TRIALS):
-        plot = trial(setup, index, bits, unit_interval, emf, vg, common)
+        plot = trial(setup, index, bits, unit_interval, emf, vg, common, nodes)
         time = plot.scale
         chain = plot.vector("v(xdut.xblocks.sp)") - plot.vector("v(xdut.xblocks.sn)")
         if limit is None:

@@ -89,6 +89,37 @@ def test_los_sweep_holds_full_drive_for_the_envelope():
     assert values[0] == values[-1]
 
 
+# the runner shared by the scripted benches
+
+
+def test_runner_refuses_a_pseudo_transient_operating_point(tmp_path):
+    sys.path.insert(0, str(BENCHES))
+    import batch
+
+    deck = (ROOT / "tests" / "cases" / "transient_op.cir").read_text()
+    with pytest.raises(batch.BenchError, match="Transient op started"):
+        batch.run(tmp_path, "fallback", deck)
+    assert "Transient op started" in (tmp_path / "fallback.log").read_text()
+    # the same deck with newton, gmin and source stepping on converges, and runs
+    converged = batch.run(tmp_path, "newton", deck.replace("optran 0 0 0 100n 10u 0\n", ""))
+    assert batch.printed(converged, "v(b)") == pytest.approx(0.7559, abs=1e-3)
+
+
+
+def test_eye_bench_takes_node_sets_from_the_corner_without_mismatch():
+    sys.path.insert(0, str(BENCHES))
+    import eye
+
+    header = (ROOT / "tests" / "cases" / "mismatch_header.spice").read_text()
+    plain = eye.without_mismatch(header)
+    libraries = [line.split()[-1] for line in plain.splitlines() if line.startswith(".lib")]
+    assert libraries == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"]
+    # only the library sections change
+    assert [line for line in plain.splitlines() if not line.startswith(".lib")] == \
+        [line for line in header.splitlines() if not line.startswith(".lib")]
+    assert eye.without_mismatch(plain) == plain
+
+
 # offset seen by the eye bench
 
 # corner, amplitude (mVpp) and input offset (mV) of each eye run; all start at once
