@@ -75,7 +75,7 @@ def simulate(setup, name, positive, negative, analysis, initial="", pivot=PIVOTS
 
 def operating_point(setup):
     """Closed-loop bias with no data: each filter leg's DC drop, the pins' share of the EMF, and
-    every node's voltage there where the run needed node sets to reach it."""
+    every node's voltage there."""
     measures = [
         "let drop_p = v(xdut.xblocks.sp) - v(xdut.gp)",
         "let drop_n = v(xdut.xblocks.sn) - v(xdut.gn)",
@@ -89,9 +89,9 @@ def operating_point(setup):
     # the pattern starts at zero, so the operating point sees only the test offset
     offset = setup["offset"] / 2
     positive, negative = f"dc {offset:.9g} ac 1", f"dc {-offset:.9g} ac -1"
-    nodes = {}
     try:
-        text = simulate(setup, "eye_op", positive, negative, "\n".join(["op"] + measures))
+        text = simulate(setup, "eye_op", positive, negative, "\n".join([written("op", "eye_op.raw")] + measures))
+        quiet = voltages(setup["folder"] / "eye_op.raw")
     except BenchError as error:
         if "transient op started" not in str(error).lower():
             raise
@@ -108,10 +108,9 @@ def operating_point(setup):
         start = voltages(setup["folder"] / "eye_corner_op.raw")
         text = simulate(setup, "eye_op_nodeset", positive, negative,
                         "\n".join([written("op", "eye_op_nodeset.raw")] + measures), nodeset(start))
-        # the trials start from the draw's own point
-        nodes = voltages(setup["folder"] / "eye_op_nodeset.raw")
+        quiet = voltages(setup["folder"] / "eye_op_nodeset.raw")
     figures = {name: printed(text, name) for name in ("drop_p", "drop_n", "common_g", "vg", "share")}
-    return figures, nodes
+    return figures, quiet
 
 
 def without_mismatch(header):
@@ -147,28 +146,35 @@ def driver(setup, bits, unit_interval, emf):
     return pwl.spice(times, levels + offset), pwl.spice(times, -levels - offset)
 
 
-def trial(setup, index, bits, unit_interval, emf, vg, common, nodes):
+def trial(setup, index, bits, unit_interval, emf, vg, common, quiet):
     positive, negative = driver(setup, bits, unit_interval, emf)
     stop = (len(bits) + 1) * unit_interval
     raw = setup["folder"] / f"eye_trial{index}.raw"
-    initial = "\n".join(filter(None, [
-        f".ic v(xdut.gp)={common + vg / 2:.9g} v(xdut.gn)={common - vg / 2:.9g}",
-        nodeset(nodes, leave=FILTER)]))
+    clamp = f".ic v(xdut.gp)={common + vg / 2:.9g} v(xdut.gn)={common - vg / 2:.9g}"
     analysis = "\n".join([
         f"tran {unit_interval / 50:.4g} {stop:.6g}",
         "set filetype=binary",
         f"write {raw.name} v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)",
     ])
-    for attempt, pivot in enumerate(PIVOTS):
+    # with the filter held off its quiet value the chain limits, and la_los's hysteresis loop
+    # can stall every homotopy, so a trial whose operating point falls back on a transient runs
+    # again from the node sets of the draw's quiet point
+    pivots, initial = list(PIVOTS), clamp
+    while True:
         try:
-            simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial, pivot)
-            break
+            simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial, pivots[0])
+            return rawfile.read(raw)[-1]
         except BenchError as error:
-            if "operating point" not in str(error) or attempt == len(PIVOTS) - 1:
+            if "transient op started" in str(error).lower() and initial == clamp:
+                initial = "\n".join([clamp, nodeset(quiet, leave=FILTER)])
+                print(f"trial {index}: the operating point fell back on a transient, run again from "
+                      "the quiet point's node sets", flush=True)
+            elif "operating point" in str(error) and len(pivots) > 1:
+                print(f"trial {index}: the operating point failed at pivrel {pivots[0]}, run again at "
+                      f"{pivots[1]}", flush=True)
+                pivots.pop(0)
+            else:
                 raise
-            print(f"trial {index}: the operating point failed at pivrel {pivot}, run again at "
-                  f"{PIVOTS[attempt + 1]}", flush=True)
-    return rawfile.read(raw)[-1]
 
 
 def window_mean(time, signal, start, stop):
@@ -184,7 +190,7 @@ def main():
     bits = prbs.prbs7(SETTLE_BITS + MEASURED_BITS)
     start, stop = SETTLE_BITS * unit_interval, (SETTLE_BITS + MEASURED_BITS) * unit_interval
 
-    op, nodes = operating_point(setup)
+    op, quiet = operating_point(setup)
     emf = setup["vin"] / op["share"]
 
     # search for the filter voltage whose chain-output average, less each leg's gate-current drop, is itself
@@ -195,7 +201,7 @@ def main():
     limit = None
     beyond_range = False
     for index in range(MOST_TRIALS):
-        plot = trial(setup, index, bits, unit_interval, emf, vg, common, nodes)
+        plot = trial(setup, index, bits, unit_interval, emf, vg, common, quiet)
         time = plot.scale
         chain = plot.vector("v(xdut.xblocks.sp)") - plot.vector("v(xdut.xblocks.sn)")
         if limit is None:
