@@ -23,7 +23,7 @@ operating point, the least margin of a stage tail's drain-source voltage over it
 voltage, and a stage tail's current against sixteen reference fingers. It names schematic
 devices, so it runs on the schematic; an operating point needs no parasitics. The onset
 crossings are the corners of ``corners/onset.toml``. The tables below come from
-``make corners`` and ``make mismatch`` on the circuits of 583edcd.
+``make corners`` and ``make mismatch`` on the circuits of 583edcd and the benches of 623c238.
 
 .. include:: corners_table.rst
 
@@ -44,13 +44,10 @@ The gain has not been run at the other crossings of the onset table, nor with th
 
 The mismatch samples move every tail together, because the bias references are shared. The
 swing's lowest sample and its mean less three sigma are both compared with the 400 mVppd
-limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. 43
-of the 48 samples give a lowest swing of 446 mVppd (sample 30), a mean of 494 mVppd, a sigma of 17.4 mVppd and a mean less three sigma of 442 mVppd. At
-ss_hot all twelve samples give figures, with a lowest swing of 540 mVppd and a mean less
-three sigma of 520 mVppd. In samples 1, 12, 13, 28 and 45 at ss_cold the eye's filter search
-did not settle in twelve trials, so they have no figure; the failure notes say what was seen.
-
-The duty cycle misses its limit under mismatch at ss_cold: sample 40 gives 55.82 % and
-sample 23 54.54 %, and the other 41 samples lie between 47.39 and 50.19 %. The cause is not
-yet known, and the miss stays on the pending list. The duty rows hold over the twelve
-samples at tt.
+limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. All
+48 give a lowest swing of 446 mVppd (sample 30), a mean of 491 mVppd, a sigma of 18.1 mVppd
+and a mean less three sigma of 437 mVppd. At ss_hot the twelve samples give a lowest swing of
+540 mVppd and a mean less three sigma of 520 mVppd. The duty cycle lies between 49.10 and
+50.34 % at ss_cold and between 49.26 and 50.07 % at ss_hot, and the duty rows hold over the
+twelve samples at tt. Where a draw's operating point needs it, the eye bench starts from node
+sets, as the failure notes say.

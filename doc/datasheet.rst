@@ -55,10 +55,9 @@ Results
 
 Every figure below comes from ``make signoff`` (``signoff run`` on signoff/la_core.toml and
 signoff/telmar_limit.toml) at the commit named in the table, which ended in SIGNOFF PASS for
-both, with the detector's trip points under mismatch, the held bias of its bench and the duty
-under mismatch at ss_cold on the pending list. "extracted core" means la_core from its
-extracted layout, with la_bias, la_lpf, la_buffer and la_los as schematics and estimated wire
-loads between them. "model" means the
+both. The pending list holds the detector's trip points under mismatch and the held bias of
+its bench. "extracted core" means la_core from its extracted layout, with la_bias, la_lpf,
+la_buffer and la_los as schematics and estimated wire loads between them. "model" means the
 Verilog-A model with its parameters measured in the same run. The locked rows of the
 specification come first and the project's own follow (bias_supply to los_current).
 core_bandwidth, from la_core's own configuration, closes the table. ``make results``
@@ -106,8 +105,9 @@ Data
 PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
 Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
 of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.46 and 49.92 % at every
-corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt. Under mismatch
-at ss_cold it misses its limit (``doc/corners.rst``).
+corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt. In
+``make mismatch`` (48 samples at ss_cold, twelve at ss_hot, 5 mVpp) it lies between 49.10 and
+50.34 % (``doc/corners.rst``).
 
 .. image:: duty.png
    :width: 500

@@ -291,9 +291,8 @@ kit's parasitic tables and one resistance extraction of the drawing made outside
      - The buffer reference's M2 is sixteen times its M1, which puts 131 mV across its R_S at
        ss_cold against 79 mV, and its tail amplifier's mirror is 16 by 4 um. Over 48 samples
        of the bias bench at ss_cold the buffer's tail current then has a sigma of 3.3 %
-       against 5.4 % before. 43 of the 48 eyes at ss_cold give a lowest swing of 446 mVppd,
-       a mean of 494, a sigma of 17.4 and a mean less three sigma of 442 mVppd; the filter
-       search of the other five did not settle (doc/corners.rst).
+       against 5.4 % before. The 48 eyes at ss_cold give a lowest swing of 446 mVppd, a mean
+       of 491, a sigma of 18.1 and a mean less three sigma of 437 mVppd (doc/corners.rst).
      - ``make mismatch`` (48 samples at ss_cold), doc/corners.rst
 
 Review of the loss-of-signal plan
@@ -349,7 +348,7 @@ The detector and the plan's later steps were reviewed before they were built.
 Later findings
 --------------
 
-Found after the reviews above, at crossings that the locked corners do not hold.
+Found after the reviews above.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +364,10 @@ Found after the reviews above, at crossings that the locked corners do not hold.
      - serious
      - The tail reference takes 30 % rppd current, which lifts the gain when hot.
      - onset_low_supply and onset_high_common_mode rows; ``make corners``
+   * - B1
+     - The eye bench took ngspice's pseudo-transient operating point; one ss_cold mismatch
+       sample read 55.82 % duty.
+     - moderate
+     - The runner refuses it, and such draws start from node sets. 48 samples: 49.10 to
+       50.34 %.
+     - runner test; ``make mismatch``

@@ -729,7 +729,8 @@ Fix
    sigma of 18.4 and a mean less three sigma of 437 mVppd. In samples 34 and 43 the filter
    search did not settle in twelve trials. In sample 34 two trials from the same filter voltage
    (9.83 mV) read errors of +243 and -461 mV, so the bench meets a second state of the circuit
-   there. Which state is real is not yet known, and the two samples stay without a figure.
+   there. The likely cause is a trial's operating point that fell back on a transient (see
+   "Duty under mismatch at ss_cold" below); that circuit's samples were not run again.
 
 Operating point of a crossed corner's eye with la_los
 -----------------------------------------------------
@@ -797,29 +798,27 @@ Duty under mismatch at ss_cold
 ------------------------------
 
 Symptom
-   In ``make mismatch`` with the present tail reference, sample 40 of the 48 eyes at ss_cold
-   gives a duty cycle of 55.82 % at 5 mVpp, against the 45 to 55 % limit, and sample 23
-   gives 54.54 %. The other 41 samples with figures lie between 47.39 and 50.19 %, and the
-   twelve samples of the duty rows at tt between 49.41 and 50.08 %.
+   In ``make mismatch`` on the circuits of 583edcd, sample 40 of the 48 eyes at ss_cold
+   gave a duty cycle of 55.82 % at 5 mVpp, against the 45 to 55 % limit, and sample 23
+   54.54 %. In samples 1, 12, 13, 28 and 45 the filter search did not settle in twelve
+   trials. A tail current 4.5 % larger moved sample 40 to 50.28 %.
 
 Cause
-   Not yet known. The device added to la_bias gives every sample other draws, so the earlier
-   48 samples (47.33 to 51.08 %) were other parts. Sample 40's eye was rerun three times with
-   its own header and cells from that run, and only la_bias's two reference PMOS changed, which
-   keeps every draw:
-
-   ================================================  ==========  =============  =========
-   Tail reference                                    Duty        Filter search  vg
-   ================================================  ==========  =============  =========
-   present: M5 28.7 um, rppd PMOS 10.3 um             55.82 %     7 trials       4.617 mV
-   former current: M5 40 um, rppd PMOS 0.15 um        54.33 %     7 trials       4.639 mV
-   4.5 % more current: M5 30 um, rppd PMOS 10.8 um    50.28 %     4 trials       5.285 mV
-   ================================================  ==========  =============  =========
-
-   A change of 4.5 % in every tail moves this part's duty by 5.5 points, and the search settles
-   0.67 mV apart. The loop senses the chain output ahead of the buffer, so the buffer's own
-   offset on S6's edges is not removed, but a shift that large points to the same second
-   state of the circuit that the filter search meets in the samples that do not settle.
+   The eye bench, not the circuit. Where newton, gmin and source stepping all fail, ngspice
+   takes the end of a short transient as its operating point and runs on, and the bench's
+   runner voided a run only on an error line. In samples 23, 24 and 40 the quiet operating
+   point fell back so: that point stops long before the offset filter settles, so sample 40's
+   filter legs seemed to drop 99 and 37 mV against 0.44 mV, and the search sought the wrong
+   root. Once the runner voided such runs, a trial's operating point, with the filter held off
+   its root and the chain limited, was seen to fall back too, in samples 1, 12, 13, 28, 40 and
+   45.
 
 Fix
-   None yet. The miss is on the pending list.
+   The runner (``benches/batch.py``) voids a run whose log holds "Transient op started", with
+   a test on a deck that forces the fallback. Where the quiet operating point falls back, the
+   eye bench takes node sets from the same corner with no mismatch and converges the draw's
+   own point from them; a trial whose operating point falls back runs again from that point's
+   node sets. Every sample then gives a figure, in three to five trials: 49.10 to 50.34 % at
+   ss_cold and 49.26 to 50.07 % at ss_hot. Samples 40 and 23 give 50.34 and 50.09 %. In
+   ``make corners`` one trial of the 600 mVpp eye at ss MOS, wcs passives, 1.32 V and -20 C
+   also runs from node sets, and the tables are as before.

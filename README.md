@@ -51,8 +51,8 @@ the locked limits.
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
-The duty cycle misses its limit under mismatch at ss_cold, outside CI
-([doc/corners.rst](doc/corners.rst)), and `signoff/pending` lists the miss.
+Outside CI, 48 mismatch samples at ss_cold and twelve at ss_hot give a duty cycle of 49.10 to
+50.34 % at 5 mVpp ([doc/corners.rst](doc/corners.rst)).
 
 ## Loss-of-signal detector
 
