@@ -156,9 +156,8 @@ def trial(setup, index, bits, unit_interval, emf, vg, common, quiet):
         "set filetype=binary",
         f"write {raw.name} v(inp) v(inn) v(outp) v(outn) v(xdut.xblocks.sp) v(xdut.xblocks.sn) v(xdut.gp) v(xdut.gn) i(vdd)",
     ])
-    # with the filter held off its quiet value the chain limits, and la_los's hysteresis loop
-    # can stall every homotopy, so a trial whose operating point falls back on a transient runs
-    # again from the node sets of the draw's quiet point
+    # under the filter's .ic the operating point can fall back on a transient as
+    # well, so such a trial runs again from the node sets of the draw's quiet point
     pivots, initial = list(PIVOTS), clamp
     while True:
         try:
