@@ -7,6 +7,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class FallbackError(BenchError):
+    """The operating point was a transient's end: newton, gmin and source stepping all failed."""
+
+
 def run(folder, name, text):
     """Writes name.sp in folder, runs ngspice on it in batch mode there, and returns what it printed."""
     deck = folder / f"{name}.sp"
@@ -16,20 +20,16 @@ def run(folder, name, text):
     output = done.stdout + done.stderr
     log.write_text(output)
 
-    failed = faults(output)
+    # a code model that cannot read its file says so in a warning, and runs on
+    failed = [line for line in output.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or any(sign in line.lower() for sign in ("timestep too small", "error occured", "error occurred"))]
     if done.returncode != 0 or failed:
         raise BenchError(f"ngspice failed in {deck.name}: {failed[:2] or done.returncode}; see {log}")
+    # a transient's end stops long before the offset filter settles, and ngspice runs on from it
+    if "transient op started" in output.lower():
+        raise FallbackError(f"the operating point in {deck.name} fell back on a transient; see {log}")
     return output
-
-
-def faults(output):
-    """The lines of an ngspice log that void its run."""
-    # a code model that cannot read its file says so in a warning, and runs on; where newton,
-    # gmin and source stepping all fail, the operating point is a transient's end, which stops
-    # long before the offset filter settles, and the run goes on from it
-    signs = ("timestep too small", "error occured", "error occurred", "transient op started")
-    return [line for line in output.splitlines()
-            if line.lower().startswith(("error", "fatal")) or any(sign in line.lower() for sign in signs)]
 
 
 def printed(text, name):

@@ -12,7 +12,7 @@ from measure import eye, prbs, pwl, rawfile  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from batch import BenchError, printed, run  # noqa: E402
+from batch import BenchError, FallbackError, printed, run  # noqa: E402
 from batch import environment as batch_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,9 +92,7 @@ def operating_point(setup):
     try:
         text = simulate(setup, "eye_op", positive, negative, "\n".join([written("op", "eye_op.raw")] + measures))
         quiet = voltages(setup["folder"] / "eye_op.raw")
-    except BenchError as error:
-        if "transient op started" not in str(error).lower():
-            raise
+    except FallbackError as error:
         # where newton, gmin and source stepping all miss a mismatch draw's closed-loop point,
         # the pseudo-transient fallback stops long before the offset filter settles; the draw's
         # point lies beside that of the same corner with no mismatch, and converges from there
@@ -129,7 +127,7 @@ def voltages(raw):
     for name, kind in zip(plot.variables, plot.types):
         node = name[2:-1] if name.lower().startswith("v(") else name
         # device-internal nodes are left to the models, and the driven nodes to their sources
-        if kind == "voltage" and "#" not in node and not node.startswith("n.") and node not in DRIVEN:
+        if kind == "voltage" and "#" not in node and node not in DRIVEN:
             nodes[node] = plot.vector(name)[0].real
     return nodes
 
@@ -163,17 +161,18 @@ def trial(setup, index, bits, unit_interval, emf, vg, common, quiet):
         try:
             simulate(setup, f"eye_trial{index}", positive, negative, analysis, initial, pivots[0])
             return rawfile.read(raw)[-1]
-        except BenchError as error:
-            if "transient op started" in str(error).lower() and initial == clamp:
-                initial = "\n".join([clamp, nodeset(quiet, leave=FILTER)])
-                print(f"trial {index}: the operating point fell back on a transient, run again from "
-                      "the quiet point's node sets", flush=True)
-            elif "operating point" in str(error) and len(pivots) > 1:
-                print(f"trial {index}: the operating point failed at pivrel {pivots[0]}, run again at "
-                      f"{pivots[1]}", flush=True)
-                pivots.pop(0)
-            else:
+        except FallbackError:
+            if initial != clamp:
                 raise
+            initial = "\n".join([clamp, nodeset(quiet, leave=FILTER)])
+            print(f"trial {index}: the operating point fell back on a transient, run again from "
+                  "the quiet point's node sets", flush=True)
+        except BenchError as error:
+            if "operating point" not in str(error) or len(pivots) == 1:
+                raise
+            print(f"trial {index}: the operating point failed at pivrel {pivots[0]}, run again at "
+                  f"{pivots[1]}", flush=True)
+            pivots.pop(0)
 
 
 def window_mean(time, signal, start, stop):

@@ -105,9 +105,8 @@ Data
 PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
 Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
 of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.46 and 49.92 % at every
-corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt. In
-``make mismatch`` (48 samples at ss_cold, twelve at ss_hot, 5 mVpp) it lies between 49.10 and
-50.34 % (``doc/corners.rst``).
+corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt.
+``doc/corners.rst`` gives it under mismatch at the slow corners.
 
 .. image:: duty.png
    :width: 500

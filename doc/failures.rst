@@ -809,9 +809,11 @@ Cause
    runner voided a run only on an error line. In samples 23, 24 and 40 the quiet operating
    point fell back so: that point stops long before the offset filter settles, so sample 40's
    filter legs seemed to drop 99 and 37 mV against 0.44 mV, and the search sought the wrong
-   root. Once the runner voided such runs, a trial's operating point, with the filter held off
-   its root and the chain limited, was seen to fall back too, in samples 1, 12, 13, 28, 40 and
-   45.
+   root. A power-up of the whole amplifier from 0 V in 1 us, run for 1.5 ms, settles samples
+   23, 24 and 40 at the filter voltage of the point converged from node sets, to seven
+   digits, so power-up reaches the point that the bench now starts from. Once the runner
+   voided such runs, a trial's operating point, with the filter held off its root and the
+   chain limited, was seen to fall back too, in samples 1, 12, 13, 28, 40 and 45.
 
 Fix
    The runner (``benches/batch.py``) voids a run whose log holds "Transient op started", with

@@ -97,13 +97,12 @@ def test_runner_refuses_a_pseudo_transient_operating_point(tmp_path):
     import batch
 
     deck = (ROOT / "tests" / "cases" / "transient_op.cir").read_text()
-    with pytest.raises(batch.BenchError, match="Transient op started"):
+    with pytest.raises(batch.FallbackError, match="fell back on a transient"):
         batch.run(tmp_path, "fallback", deck)
     assert "Transient op started" in (tmp_path / "fallback.log").read_text()
     # the same deck with newton, gmin and source stepping on converges, and runs
     converged = batch.run(tmp_path, "newton", deck.replace("optran 0 0 0 100n 10u 0\n", ""))
     assert batch.printed(converged, "v(b)") == pytest.approx(0.7559, abs=1e-3)
-
 
 
 def test_eye_bench_takes_node_sets_from_the_corner_without_mismatch():

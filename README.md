@@ -51,8 +51,8 @@ the locked limits.
 | los edges in the no data, 5 mVpp, no data sequence | one fall and one rise | 0 other | 0 other |
 | la_los supply current | 0.4 mA or less | 0.18 mA | 0.23 mA, ff_hot |
 
-Outside CI, 48 mismatch samples at ss_cold and twelve at ss_hot give a duty cycle of 49.10 to
-50.34 % at 5 mVpp ([doc/corners.rst](doc/corners.rst)).
+Outside CI, `make mismatch` runs the 5 mVpp eye under mismatch at both slow corners;
+[doc/corners.rst](doc/corners.rst) gives its figures.
 
 ## Loss-of-signal detector
 
