@@ -7,7 +7,7 @@ VIN ?= 5
 JOBS ?= 6
 
 
-.PHONY: setup eye test pytest bench-tests signoff wiring pattern corners mismatch corners-table layout picture extract model model-records plots results clean
+.PHONY: setup eye test pytest bench-tests signoff wiring ties pattern corners mismatch corners-table layout picture extract model model-records plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,7 +18,7 @@ eye: setup extract
 	EYE_PLOT_DIR=$(CURDIR)/build/eye signoff sim $(CONFIG) eye --corner $(CORNER) --at vin_mvpp=$(VIN) --samples 0 \
 		| tee build/eye/figures.txt
 
-test: pytest wiring signoff
+test: pytest wiring ties signoff
 
 pytest: setup extract model
 	$(PYTHON) -m pytest -q -m "not eyes" tests
@@ -79,6 +79,10 @@ wiring: layout
 	mkdir -p build/wiring
 	signoff sim layout/currents.toml currents --corner ff_cold --schematic --out build/wiring/run > build/wiring/currents.txt
 	$(PYTHON) layout/wiring.py build/layout/la_core.gds build/wiring/currents.txt circuits/la_core.spice -v
+
+# every part of la_core's N+ active within 20 um of a substrate tie (LU.b)
+ties: layout
+	$(PYTHON) layout/ties.py build/layout/la_core.gds
 
 # the netlist that every deck simulates: Magic's extraction with each device's fingers merged
 extract: layout

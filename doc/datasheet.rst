@@ -14,7 +14,7 @@ temperature. A loss-of-signal detector on the output raises los while the input 
    :width: 600
 
 The drawn core, la_core, holds the termination, the six stages and the loop's
-transconductor in 281.0 by 141.0 um. The bias (la_bias), the loop filter (la_lpf), the
+transconductor in 281.0 by 141.5 um. The bias (la_bias), the loop filter (la_lpf), the
 output buffer (la_buffer) and the loss-of-signal detector (la_los) are schematics.
 
 Ports

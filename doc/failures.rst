@@ -824,3 +824,26 @@ Fix
    ss_cold and 49.26 to 50.07 % at ss_hot. Samples 40 and 23 give 50.34 and 50.09 %. In
    ``make corners`` one trial of the 600 mVpp eye at ss MOS, wcs passives, 1.32 V and -20 C
    also runs from node sets, and the tables are as before.
+
+Substrate ties of the tail rows
+-------------------------------
+
+Symptom
+   Three parts of la_core's tail rows lay more than 20 um from a substrate tie, against
+   the kit's latch-up rule LU.b: the top 0.9 um of the lower row at (130.73, 21.05) and the
+   foot 0.4 um of the upper row at (35.81, 23.2) and (130.73, 23.2). The sign-off's DRC
+   passed them, since the kit's deck flags an N+ shape only where no part of it is within
+   reach.
+
+Cause
+   The tail fingers are 20 um long and the two rows had ties only at the ring below the
+   lower row and at the bar above the upper one. Where a tile's side bars were also far, the
+   top of the lower row lay 20.9 um from a tie and the foot of the upper row 20.4 um.
+
+Fix
+   A ptap bar 0.6 um tall between the tail rows, joined to the ring's side bars, with the
+   upper row 0.5 um higher so that its metal1 stands 0.195 um from the gate contacts. The
+   cell is 141.5 um tall. ``make ties`` measures each part of the N+ active and finds none
+   out of reach; with the bar left out it finds the three parts again. The signal nets'
+   wiring capacitance is unchanged, nbias gains 12 fF to vss, and the core's bandwidth at
+   ss_hot stays at 1019 MHz (``signoff run signoff/la_core.toml``).

@@ -247,11 +247,14 @@ def ring(sheet, x1, y1, x2, y2, middle=()):
 # heights shared by the tiles: the tails sit in two rows, their gates facing the nbias line between
 # them, and every pair row is centred on one height above them, so that where fingers of two widths
 # meet the lines of both sides step by the same amount. The vss rail of each tail row lies at the
-# same height in every tile, and so does the vdd rail over the loads.
+# same height in every tile, and so does the vdd rail over the loads. A ptap bar between the tail
+# rows keeps every part of their 20 um fingers within 20 um of a tie (LU.b); it stands 0.195 um
+# clear of the gate contacts' metal1 on both sides.
 class Frame:
     def __init__(self, specs):
-        self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 1.5)
-        self.nbias = self.tail_rows[0] + TAIL_FINGER + 0.75
+        self.tail_rows = (RING + 0.9, RING + 0.9 + TAIL_FINGER + 2.0)
+        self.nbias = self.tail_rows[0] + TAIL_FINGER + 1.0
+        self.tie = self.nbias - RING / 2
         finger = max(spec["finger"] for spec in specs)
         self.centre = snap(self.tail_rows[1] + TAIL_FINGER + 0.6 + 2 * RING + 2.1 + finger / 2)
         self.top = max(self.foot(spec) + spec["loads"][1] / spec["loads"][2] for spec in specs if spec.get("loads"))
@@ -427,7 +430,7 @@ def stage(layout, name, spec, frame, inputs=LINE, after=None):
         neutralizer(sheet, row.left + spec["neutralizers"], heights["above"], 1)
         neutralizer(sheet, row.right - spec["neutralizers"] - 0.3, heights["below"], -1)
 
-    ring(sheet, 0, 0, tile, ring_top, [frame.middle(spec)])
+    ring(sheet, 0, 0, tile, ring_top, [frame.tie, frame.middle(spec)])
     sheet.hline(2, 0, tile, frame.vdd, VDD_RAIL)
     if spec.get("loads"):
         loads(sheet, spots, frame.foot(spec), spec["loads"], drain_lines, [first[0], second[0]], frame.vdd)

@@ -117,8 +117,12 @@ and `signoff/pending` lists it.
 
 la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
 `layout/la_core.py`, a klayout.db script that places the kit's PCells. It measures 281.0
-by 141.0 um. Every pair is common-centroid, built from two-finger units with shared drains in an
+by 141.5 um. Every pair is common-centroid, built from two-finger units with shared drains in an
 ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail beside it.
+A ptap bar between the two tail rows keeps every part of the 20 um tail fingers within 20 um
+of a tie (rule LU.b). The kit's deck flags an N+ shape only where no part of it is within
+reach, so `make ties` (`layout/ties.py`, part of `make test`) measures each part of the N+
+active; a test leaves the bar out and must see it fail.
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
 the pairs. `signoff run signoff/la_core.toml` checks it with zero DRC errors in the kit's
 KLayout deck and an LVS match, and holds the core's own bandwidth, from the pins to sp and
@@ -243,6 +247,7 @@ make test
 | `make picture` | redraws `doc/la_core_layout.png` from the GDS |
 | `make corners` | runs the crossed corners and the onset at every crossing of supply and temperature, and rewrites `doc/corners_table.rst` |
 | `make wiring` | checks la_core's cuts and straps against the kit's current-density rule and its resistors (part of `make test`) |
+| `make ties` | checks that every part of la_core's N+ active lies within 20 um of a substrate tie (part of `make test`) |
 | `make bench-tests` | runs the eye bench's own tests, four whole-amplifier eyes that repeat what the sign-off runs, outside CI |
 | `make mismatch` | runs 48 mismatch samples of the 5 mVpp eye at ss_cold and twelve at ss_hot |
 | `make model` | compiles the Verilog-A model into `build/model/telmar_limit.osdi` |
@@ -269,7 +274,7 @@ make test
 | `measure/` | raw-file reader and the eye, onset, loop, response and loss-of-signal measurements |
 | `model/` | the Verilog-A model, the configuration of its records and the generator of their table |
 | `tests/` | tests of the measurements on known waveforms, and of the benches |
-| `layout/` | la_core's layout script, the finger merge of its extraction, the wiring check and the configuration of its currents bench |
+| `layout/` | la_core's layout script, the finger merge of its extraction, the wiring and tie checks and the configuration of its currents bench |
 | `corners/` | configurations of the crossed corners and the generator of their table |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | recorded attempts at the gain_highest and raw_offset rows |
