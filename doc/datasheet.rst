@@ -105,7 +105,7 @@ Data
 PRBS7 eyes of the transistors at tt, extracted core, from the eye bench of the same run.
 Each starts from the filter's limiting-mode equilibrium and shows the 127 bits after 64 bits
 of settling. The duty cycle at 5, 50 and 600 mVpp lies between 49.46 and 49.92 % at every
-corner, and between 49.41 and 50.08 % over the twelve mismatch samples at tt.
+corner, and between 49.56 and 50.37 % over the twelve mismatch samples at tt.
 ``doc/corners.rst`` gives it under mismatch at the slow corners.
 
 .. image:: duty.png

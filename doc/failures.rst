@@ -846,4 +846,6 @@ Fix
    cell is 141.5 um tall. ``make ties`` measures each part of the N+ active and finds none
    out of reach; with the bar left out it finds the three parts again. The signal nets'
    wiring capacitance is unchanged, nbias gains 12 fF to vss, and the core's bandwidth at
-   ss_hot stays at 1019 MHz (``signoff run signoff/la_core.toml``).
+   ss_hot stays at 1019 MHz (``signoff run signoff/la_core.toml``). Magic now lists the
+   devices in another order, so each mismatch seed lands on other devices: over the same 12
+   seeds the raw offset's sigma reads 2.16 mV, against 1.20 mV on the drawing before.

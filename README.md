@@ -39,7 +39,7 @@ the locked limits.
 | Limiting onset at 1.08 V and 85 C, source 0.1 or 0.2 V below vdd | 4 mVpp or less | 2.99 mVpp | 3.66 mVpp, ff_hot at 0.1 V |
 | Limiting onset with the source 0.1 V below vdd | 4 mVpp or less | 2.39 mVpp | 3.09 mVpp, ff_hot |
 | Bit errors, PRBS7 at 1.25 Gb/s, 5 and 600 mVpp | none | 0 | 0 |
-| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.41 to 50.08 % | 49.41 %, tt mismatch sample at 5 mVpp |
+| Duty cycle, 5 to 600 mVpp and under mismatch | 45 to 55 % | 49.47 to 50.37 % | 49.46 %, ff_cold at 50 mVpp |
 | Output swing into 100 ohm and 0.3 pF a side | 400 mVppd or more | 586 mVppd | 501 mVppd, ss_cold |
 | Power | 32 mW or less | 26.7 mW | |
 | Offset-loop lower cutoff and phase margin | 300 kHz, 60 deg | 85.1 kHz, 82.3 deg | 140 kHz and 78.8 deg, ff_cold |
