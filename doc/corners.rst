@@ -23,7 +23,7 @@ operating point, the least margin of a stage tail's drain-source voltage over it
 voltage, and a stage tail's current against sixteen reference fingers. It names schematic
 devices, so it runs on the schematic; an operating point needs no parasitics. The onset
 crossings are the corners of ``corners/onset.toml``. The tables below come from
-``make corners`` and ``make mismatch`` on the circuits of 583edcd and the benches of 623c238.
+``make corners`` and ``make mismatch`` on c73e4ee.
 
 .. include:: corners_table.rst
 
@@ -47,7 +47,7 @@ swing's lowest sample and its mean less three sigma are both compared with the 4
 limit at ss_cold, the corner with the smallest nominal swing, where 48 samples are run. All
 48 give a lowest swing of 446 mVppd (sample 30), a mean of 491 mVppd, a sigma of 18.1 mVppd
 and a mean less three sigma of 437 mVppd. At ss_hot the twelve samples give a lowest swing of
-540 mVppd and a mean less three sigma of 520 mVppd. The duty cycle lies between 49.10 and
-50.34 % at ss_cold and between 49.26 and 50.07 % at ss_hot, and the duty rows hold over the
+539 mVppd and a mean less three sigma of 520 mVppd. The duty cycle lies between 49.04 and
+50.49 % at ss_cold and between 49.41 and 50.60 % at ss_hot, and the duty rows hold over the
 twelve samples at tt. Where a draw's operating point needs it, the eye bench starts from node
 sets, as the failure notes say.

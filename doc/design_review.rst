@@ -368,6 +368,6 @@ Found after the reviews above.
      - The eye bench took ngspice's pseudo-transient operating point; one ss_cold mismatch
        sample read 55.82 % duty.
      - moderate
-     - The runner refuses it, and such draws start from node sets. 48 samples: 49.10 to
-       50.34 %.
+     - The runner refuses it, and such draws start from node sets. 48 samples: 49.04 to
+       50.49 %.
      - runner test; ``make mismatch``

@@ -820,10 +820,12 @@ Fix
    a test on a deck that forces the fallback. Where the quiet operating point falls back, the
    eye bench takes node sets from the same corner with no mismatch and converges the draw's
    own point from them; a trial whose operating point falls back runs again from that point's
-   node sets. Every sample then gives a figure, in three to five trials: 49.10 to 50.34 % at
-   ss_cold and 49.26 to 50.07 % at ss_hot. Samples 40 and 23 give 50.34 and 50.09 %. In
-   ``make corners`` one trial of the 600 mVpp eye at ss MOS, wcs passives, 1.32 V and -20 C
-   also runs from node sets, and the tables are as before.
+   node sets. On the draws of 583edcd every sample then gives a figure, in three to five
+   trials: 49.10 to 50.34 % at ss_cold and 49.26 to 50.07 % at ss_hot, with samples 40 and
+   23 at 50.34 and 50.09 %. On the present drawing the seeds land on other devices: the
+   quiet points of ss_cold samples 17, 27, 30, 35 and 36 and trials of samples 28 and 39 run
+   from node sets, every sample gives a figure (doc/corners.rst), and no run of
+   ``make corners`` needs them.
 
 Substrate ties of the tail rows
 -------------------------------
