@@ -846,7 +846,7 @@ Fix
    A ptap bar 0.6 um tall between the tail rows, joined to the ring's side bars, with the
    upper row 0.5 um higher so that its metal1 stands 0.195 um from the gate contacts. The
    cell is 141.5 um tall. ``make ties`` measures each part of the N+ active and finds none
-   out of reach; with the bar left out it finds the three parts again. The signal nets'
+   out of reach; with the bar left out it finds three parts at the tail rows. The signal nets'
    wiring capacitance is unchanged, nbias gains 12 fF to vss, and the core's bandwidth at
    ss_hot stays at 1019 MHz (``signoff run signoff/la_core.toml``). Magic now lists the
    devices in another order, so each mismatch seed lands on other devices: over the same 12

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Every part of a drawn cell's N+ active in PWell within 20 um of a pSD-PWell tie (LU.b).
+"""Every part of a cell's N+ active in PWell within 20 um of a contacted pSD-PWell tie (LU.b).
 
 The kit's KLayout deck flags an N+ active shape only where no part of it comes within that
 reach, so a long finger with a tie near one end passes there. This check measures each part.
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
+ACTIV, CONT, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (6, 0), (14, 0), (7, 21), (31, 0), (46, 21)
 
 # SG13G2 Layout Rules, section 7.2 (latch-up), rule LU.b
 REACH_UM = 20.0
@@ -46,8 +46,8 @@ def read(gds, cell_name=None):
 
 
 def far_parts(gds, cell_name=None, reach=REACH_UM):
-    """N+ shapes checked, ties found, and the parts of N+ active farther than reach from every
-    tie, each as (x, y, width, height) of its bounding box in um."""
+    """N+ shapes checked, contacted ties found, and the parts of N+ active farther than reach
+    from every tie, each as (x, y, width, height) of its bounding box in um."""
     layout, cell = read(gds, cell_name)
 
     def region(spec):
@@ -56,7 +56,7 @@ def far_parts(gds, cell_name=None, reach=REACH_UM):
     activ = region(ACTIV)
     well = region(NWELL) + region(PWELL_BLOCK)
     nactiv = (activ - region(PSD) - region(NSD_BLOCK) - well).merged()
-    ties = ((activ & region(PSD)) - well).merged()
+    ties = ((activ & region(PSD)) - well).merged().interacting(region(CONT))
     if nactiv.is_empty():
         raise TiesError(f"{cell.name} holds no N+ active in PWell")
 

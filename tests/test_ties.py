@@ -56,6 +56,13 @@ def test_tie_in_nwell_does_not_count(tmp_path):
     assert len(parts) == 1
 
 
+def test_tie_without_a_contact_does_not_count(tmp_path):
+    gds = ties_cell.draw(tmp_path / "bare_tie.gds", [finger(5)], [TIE], contacts=False)
+    shapes, count, parts = ties.far_parts(gds)
+    assert (shapes, count) == (1, 0)
+    assert len(parts) == 1
+
+
 def test_no_nactiv_fails(tmp_path):
     gds = ties_cell.draw(tmp_path / "empty.gds", [], [TIE])
     with pytest.raises(ties.TiesError, match="no N\\+ active"):

@@ -120,9 +120,7 @@ la_core (the termination, S1 to S6 and the loop transconductor) is drawn by
 by 141.5 um. Every pair is common-centroid, built from two-finger units with shared drains in an
 ABBA row with dummy fingers at the ends, inside its own ptap ring with its tail beside it.
 A ptap bar between the two tail rows keeps every part of the 20 um tail fingers within 20 um
-of a tie (rule LU.b). The kit's deck flags an N+ shape only where no part of it is within
-reach, so `make ties` (`layout/ties.py`, part of `make test`) measures each part of the N+
-active; a test leaves the bar out and must see it fail.
+of a tie (rule LU.b), which `make ties` checks.
 Each stage's loads lie between dummy resistors, and the neutralizing MIM plates sit beside
 the pairs. `signoff run signoff/la_core.toml` checks it with zero DRC errors in the kit's
 KLayout deck and an LVS match, and holds the core's own bandwidth, from the pins to sp and
